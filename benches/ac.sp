@@ -2,7 +2,7 @@
 * ac.sp : small-signal response at the reset code
 * ----------------------------------------------------------------------------
 .include $ROOT/cells/namur_lowpass.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 xdut in out vref clk rst_n done l_clk l_rst_n l_cmp
 + l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_half

@@ -11,8 +11,8 @@ import measure
 RAMP_S = 10e-6
 RESET_RELEASE_S = 12e-6
 CLOCK_PERIOD_S = 1e-6
-STOP_S = 195e-6
-WINDOW_S = (155e-6, 195e-6)
+STOP_S = 165e-6
+WINDOW_S = (140e-6, 160e-6)
 TONE_LOW_HZ = 50e3
 TONE_HIGH_HZ = 1.5e6
 TONE_PEAK_V = 0.01
@@ -39,7 +39,7 @@ def compile_logic(corner):
 
 def transient_deck(corner, vvp, tones=True):
     vdd = corner.vdd
-    deck = bench.preamble(corner, "calibration transient")
+    deck = bench.preamble(corner, "calibration transient", reltol=1e-3)
     deck += bench.top_instance() + bench.loads(corner)
 
     # supplies and bench sources
@@ -48,7 +48,9 @@ def transient_deck(corner, vvp, tones=True):
     deck += f"vvref vref_src 0 pwl(0 0 {RAMP_S:g} {corner.vref:g})\n"
     edge = 5e-9
     high = CLOCK_PERIOD_S / 2 - edge
-    deck += (f"vclk clk_src 0 pulse(0 {vdd:g} {RESET_RELEASE_S + CLOCK_PERIOD_S / 2:g} "
+    # The bench clock runs through the ramp, so the reset held from power-up
+    # meets clock edges as it would on the chip.
+    deck += (f"vclk clk_src 0 pulse(0 {vdd:g} {CLOCK_PERIOD_S / 2:g} "
              f"{edge:g} {edge:g} {high:g} {CLOCK_PERIOD_S:g})\n")
     deck += f"vrst rst_src 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + edge:g} {vdd:g})\n"
     if tones:
@@ -58,9 +60,11 @@ def transient_deck(corner, vvp, tones=True):
         deck += f"vin in_src 0 dc {corner.vcm:g}\n"
 
     # logic in d_cosim behind bridges
+    # One threshold for both levels: an unknown state between two thresholds
+    # turns each clock edge into two posedges in the Verilog.
     deck += "\n".join([
         "aadc [l_clk l_rst_n l_cmp] [d_clk d_rst_n d_cmp] to_logic",
-        f".model to_logic adc_bridge(in_low={0.3 * vdd:g} in_high={0.7 * vdd:g})",
+        f".model to_logic adc_bridge(in_low={0.5 * vdd:g} in_high={0.5 * vdd:g})",
         "asar [d_clk d_rst_n d_cmp] [" + " ".join("d" + name[1:] for name in LOGIC_OUTPUTS)
         + "] sar_logic",
         f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',

@@ -49,13 +49,16 @@ class Corner:
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def preamble(corner, title):
+def preamble(corner, title, reltol=1e-4):
+    """Title, corner, netlists and options. rshunt (1 TOhm on every node)
+    is there for the operating point: with pd high the idle divider's rppd
+    units sit at zero bias and Newton diverges at the fast corner without it."""
     return "\n".join([
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
         f".include {ROOT}/cells/namur_lowpass.spice",
-        ".option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7",
+        f".option method=gear reltol={reltol:g} abstol=1e-14 vntol=1e-7 rshunt=1e12",
         "",
     ])
 
@@ -144,9 +147,21 @@ def cutoff_of(corner, code, temp=None):
 # Trim search
 # ----------------------------------------------------------------------------
 def trim_search(corner):
-    """AC at every code; returns the code nearest 500 kHz and all cutoffs."""
-    run_ngspice(corner, ac_deck(corner, list(range(CODES)), "AC trim search"), "trim_search")
-    cutoffs = {code: cutoff_of(corner, code)[0] for code in range(CODES)}
+    """Code nearest 500 kHz by AC, coarse then fine; returns it and the
+    cutoffs of every code that was simulated."""
+    coarse = sorted(set(range(0, CODES, 4)) | {CODES - 1, TYPICAL_CODE})
+    run_ngspice(corner, ac_deck(corner, coarse, "AC trim search, coarse"), "trim_coarse")
+    cutoffs = {code: cutoff_of(corner, code)[0] for code in coarse}
+
+    below = [code for code in coarse if cutoffs[code] <= TARGET_HZ]
+    above = [code for code in coarse if cutoffs[code] > TARGET_HZ]
+    low = max(below) if below else 0
+    high = min(above) if above else CODES - 1
+    fine = [code for code in range(low + 1, high) if code not in cutoffs]
+    if fine:
+        run_ngspice(corner, ac_deck(corner, fine, "AC trim search, fine"), "trim_fine")
+        cutoffs.update({code: cutoff_of(corner, code)[0] for code in fine})
+
     best = min(cutoffs, key=lambda code: abs(cutoffs[code] - TARGET_HZ))
     return best, cutoffs
 

@@ -153,7 +153,8 @@ def _window(time, value, start, stop):
     value = np.asarray(value, dtype=float)
     if stop <= start:
         raise MeasureError("window stops before it starts")
-    if time[0] > start or time[-1] < stop:
+    slack = 1e-6 * (stop - start)
+    if time[0] > start + slack or time[-1] < stop - slack:
         raise MeasureError(
             f"record {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
     inside = (time >= start) & (time <= stop)

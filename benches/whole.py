@@ -13,6 +13,9 @@ def run():
     code = figures["code"]
 
     ideal, cutoffs = bench.trim_search(corner)
+    if code not in cutoffs:
+        bench.run_ngspice(corner, bench.ac_deck(corner, [code], "AC at the calibrated code"), "ac_code")
+        cutoffs[code] = bench.cutoff_of(corner, code)[0]
     fc = cutoffs[code]
 
     bench.figure("t_ready_us", figures["t_ready_us"])

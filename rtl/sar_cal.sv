@@ -41,9 +41,10 @@ module sar_cal #(
 
     // clock gate
     // The latch is open while clk is low, so the enable cannot glitch the
-    // gated clock. It closes once done is set.
+    // gated clock. It closes once done is set and opens again in reset, so a
+    // reset held from power-up still sees clock edges.
     always_latch begin
-        if (!clk) clock_enable = (state != FINISHED);
+        if (!clk) clock_enable = (state != FINISHED) || !rst_n;
     end
 
     assign gated_clk = clk & clock_enable;

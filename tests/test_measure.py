@@ -152,17 +152,52 @@ def test_missing_table_fails(tmp_path):
         measure.read_table(tmp_path / "absent.txt", ["a"])
 
 
+RAW = """Title: noise
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_spectrum\tnone
+\t2\tonoise_m.xa\tnone
+\t3\tonoise_r.xb\tnone
+Values:
+ 0\t1.000000e+02
+\t3.0e-07
+\t1.0e-07
+\t2.0e-07
+ 1\t1.000000e+04
+\t3.0e-07
+\t1.0e-07
+\t2.0e-07
+ 2\t1.000000e+06
+\t3.0e-07
+\t1.0e-07
+\t2.0e-07
+"""
+
+
 def test_noise_parts_sorted_and_total_left_out(tmp_path):
-    path = tmp_path / "parts.txt"
-    path.write_text("onoise_total = 1.0e-04\nonoise_m.xa = 2.0e-05\nonoise_r.xb = 6.0e-05\n")
-    assert noise.contributions(path) == [("r.xb", 6.0e-05), ("m.xa", 2.0e-05)]
+    path = tmp_path / "spectra.raw"
+    path.write_text(RAW)
+    parts = noise.contributions(noise.read_raw(path))
+    band = math.sqrt(1e6 - 100)
+    assert [name for name, _ in parts] == ["r.xb", "m.xa"]
+    assert parts[0][1] == pytest.approx(2e-7 * band, rel=1e-6)
+    assert parts[1][1] == pytest.approx(1e-7 * band, rel=1e-6)
 
 
-def test_noise_parts_missing_fails(tmp_path):
-    path = tmp_path / "parts.txt"
-    path.write_text("onoise_total = 1.0e-04\n")
+def test_noise_spectra_garbled_fails(tmp_path):
+    path = tmp_path / "spectra.raw"
+    path.write_text(RAW.replace("2.0e-07", "x", 1))
     with pytest.raises(measure.MeasureError):
-        noise.contributions(path)
+        noise.read_raw(path)
+
+
+def test_noise_spectra_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        noise.read_raw(tmp_path / "absent.raw")
 
 
 def test_corner_outside_signoff_fails():

@@ -1,0 +1,122 @@
+* ----------------------------------------------------------------------------
+* bias.spice : constant-gm bias, trim DAC and bias lines
+* ----------------------------------------------------------------------------
+.subckt bias trim4 trim3 trim2 trim1 trim0 half vbn vbs vdd vss
+
+* ----------------------------------------------------------------------------
+* Beta multiplier core
+* ----------------------------------------------------------------------------
+* PMOS mirror
+XP1  d1  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ large area for 1/f on vbs
+XP2  vp  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ diode, twin of P1
+
+* K = 8 pair
+* M2 is split in two twins that share R1, so R1 carries 2 I and
+* I = n U_T ln 8 / (2 R1). M2B sends its copy straight to the DAC diode at the
+* same VDS as M2, which keeps the DAC ratio free of DIBL.
+XM1  d1  g   vss vss sg13_lv_nmos w=8u   l=12u ng=1    $ weak inversion, long for DIBL and 1/f
+XM2  vp  g   s2  vss sg13_lv_nmos w=64u  l=12u ng=8    $ eight M1 fingers, K = 8
+XM2B vq  g   s2  vss sg13_lv_nmos w=64u  l=12u ng=8    $ twin of M2
+XR1  s2  vss vss rppd w=1u l=74u b=8                   $ 175 kohm, trim by l
+
+* M1 gate follower
+* VGS1 is only 55 mV at ff, 105 C. The long narrow follower adds its own VGS
+* to VDS1 there. Its sink has its own diode rather than a gate on vsr, because
+* the core current follows VDS1 through M1's output conductance and the vbs
+* filter would drag it for tens of microseconds after power-up.
+XM3  vdd d1  g   vss sg13_lv_nmos w=0.15u l=30u        $ large VGS at ff
+XPF  vf  vp  vdd vdd sg13_lv_pmos w=1.2u  l=18u ng=2   $ I / 4
+XM11 vf  vf  vss vss sg13_lv_nmos w=0.15u l=30u        $ diode, VGS >= 0.18 V at ff
+XM4  g   vf  vss vss sg13_lv_nmos w=0.3u  l=30u        $ sink, sets the loop speed
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* x rides up with vdd through CS and M6 pulls vp down until the core conducts
+* into vsr. Once the core runs, x sits at vss and the branch draws no current.
+XCS  vdd x   cap_cmim w=10u l=10u                      $ 150 fF kick
+XM5  x   vsr vss vss sg13_lv_nmos w=1u    l=1u         $ clears x
+XM6  vp  x   vss vss sg13_lv_nmos w=0.15u l=10u        $ pull-down, low leakage
+
+* ----------------------------------------------------------------------------
+* Trim DAC
+* ----------------------------------------------------------------------------
+* The DAC units hang on their own diode vq instead of vp. A code change kicks
+* their gate line by about 18 mV, which vq recovers in 0.3 us while the core
+* loop would take several microseconds.
+XPQ  vq  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 4 units, carries I
+
+* bit inverters
+XNV4 trim4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPV4 trim4b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNV3 trim3b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPV3 trim3b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNV2 trim2b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPV2 trim2b trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNV1 trim1b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPV1 trim1b trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNV0 trim0b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPV0 trim0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XNVH halfb  half  vss vss sg13_lv_nmos w=0.3u l=0.13u
+XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+
+* unit sources, one unit is two 0.15u/4.5u fingers (I / 4)
+XUB  nb  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=64 $ 32 units, offset
+XU4  n4  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 16 units
+XU3  n3  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=16 $ 8 units
+XU2  n2  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 4 units
+XU1  n1  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=4  $ 2 units
+XU0  n0  vq  vdd vdd sg13_lv_pmos w=0.3u  l=4.5u ng=2  $ 1 unit
+XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.15u l=4.5u ng=1  $ half unit, VSG 0.30 V at ff
+
+* series switches, offset switch held on to match
+XSB  vbn vss    nb  vdd sg13_lv_pmos w=0.3u l=0.5u
+XS4  vbn trim4b n4  vdd sg13_lv_pmos w=0.3u l=0.5u
+XS3  vbn trim3b n3  vdd sg13_lv_pmos w=0.3u l=0.5u
+XS2  vbn trim2b n2  vdd sg13_lv_pmos w=0.3u l=0.5u
+XS1  vbn trim1b n1  vdd sg13_lv_pmos w=0.3u l=0.5u
+XS0  vbn trim0b n0  vdd sg13_lv_pmos w=0.3u l=0.5u
+XSH  vbn halfb  nh  vdd sg13_lv_pmos w=0.3u l=0.5u
+
+* ----------------------------------------------------------------------------
+* vbn line diode
+* ----------------------------------------------------------------------------
+XM7  vbn vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
+XM8  t   vbn vss vss sg13_lv_nmos w=3u l=12u           $ copy of the tail device
+
+* ----------------------------------------------------------------------------
+* vbs line
+* ----------------------------------------------------------------------------
+* The 8u wide follower sink carries about 12 times the current of this 1u
+* diode at equal VDS (narrow-width shift), not 8 times, so the diode runs at
+* about 0.21 uA for a 2.7 uA sink, which keeps the follower pole above 6 MHz.
+XPS  vsr vp  vdd vdd sg13_lv_pmos w=5.4u  l=18u ng=9   $ 1.125 I, sink near 2.9 uA
+XM9  vsr vsr vss vss sg13_lv_nmos w=1u    l=8u         $ diode for the 8u/8u sink
+XRF  vsr vbs vss rppd w=0.5u l=200u b=38               $ 4 Mohm, pole near 1.6 kHz
+XCF  vbs vss cap_cmim w=129u l=129u                    $ 25 pF, kT/C under 16 uV
+
+* vbs precharge
+* RF CF alone would settle in hundreds of microseconds, so M13 shorts RF after
+* power-up. y rides up with vdd through CY, and M14 bleeds it off only once
+* vbs is up, so M13 opens after CF has charged. With y at vss neither branch
+* draws current.
+XCY  vdd y   cap_cmim w=45u l=45u                      $ 3 pF, sets the hold time
+XM14 y   vbs vss vss sg13_lv_nmos w=0.3u  l=8u         $ bleed
+XM13 vsr y   vbs vss sg13_lv_nmos w=1u    l=0.5u       $ bypass across RF
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+XCW1  vp  vss cparasitic c=10f
+XCW2  d1  vss cparasitic c=5f
+XCW3  g   vss cparasitic c=5f
+XCW4  s2  vss cparasitic c=10f
+XCW5  vq  vss cparasitic c=20f
+XCW6  vbn vss cparasitic c=30f
+XCW7  vsr vss cparasitic c=5f
+XCW8  vbs vss cparasitic c=30f
+XCW9  vf  vss cparasitic c=2f
+XCW10 x   vss cparasitic c=2f
+XCW11 y   vss cparasitic c=2f
+
+.ends bias

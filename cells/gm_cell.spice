@@ -1,0 +1,22 @@
+* ----------------------------------------------------------------------------
+* gm_cell.spice : NMOS pair transconductor with PMOS mirror load
+* ----------------------------------------------------------------------------
+.subckt gm_cell inp inn out vbn en vdd vss
+
+* input pair
+XM1 d1  inp cs  vss sg13_lv_nmos w=2u  l=6u     $ dense, so more tail current for fm
+XM2 out inn cs  vss sg13_lv_nmos w=2u  l=6u     $ 12 um2, offset sigma 1.6 mV
+
+* mirror load
+XM3 d1  d1  vdd vdd sg13_lv_pmos w=60u l=1u     $ 60 um2 mismatch floor, short
+XM4 out d1  vdd vdd sg13_lv_pmos w=60u l=1u     $ and weak for fm above 8 MHz
+
+* tail behind its switch
+XM6 cs  en  t   vss sg13_lv_nmos w=1u  l=0.5u   $ copied 1:1 by the line diode
+XM5 t   vbn vss vss sg13_lv_nmos w=3u  l=12u    $ copied 1:1 by the line diode
+
+* wire loads
+XCW1 d1 vss cparasitic c=5f
+XCW2 cs vss cparasitic c=3f
+
+.ends gm_cell

@@ -1,0 +1,177 @@
+* ----------------------------------------------------------------------------
+* replica.spice : calibration replica integrator and divider
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Divider units
+* ----------------------------------------------------------------------------
+* Every tap sits on a unit boundary, so the fixed contact resistance of rppd
+* scales with the unit count and the tap ratios hold at every corner.
+.subckt replica_r1 a b vss
+XR1 a b vss rppd w=2u l=1.33u b=0          $ 207 ohm, 720 units draw 6 uA
+.ends replica_r1
+
+.subckt replica_r4 a b vss
+X1 a  n1 vss replica_r1
+X2 n1 n2 vss replica_r1
+X3 n2 n3 vss replica_r1
+X4 n3 b  vss replica_r1
+.ends replica_r4
+
+.subckt replica_r16 a b vss
+X1 a  n1 vss replica_r4
+X2 n1 n2 vss replica_r4
+X3 n2 n3 vss replica_r4
+X4 n3 b  vss replica_r4
+.ends replica_r16
+
+.subckt replica_r64 a b vss
+X1 a  n1 vss replica_r16
+X2 n1 n2 vss replica_r16
+X3 n2 n3 vss replica_r16
+X4 n3 b  vss replica_r16
+.ends replica_r64
+
+* ----------------------------------------------------------------------------
+* Switches and gates
+* ----------------------------------------------------------------------------
+* The PMOS carries the switch at the slow corner, where the nodes sit
+* within 0.25 V of vdd and the NMOS is barely on.
+.subckt replica_tg a b on off vdd vss
+XN a on  b vss sg13_lv_nmos w=1u l=0.13u    $ gate and output paths, nA only
+XP a off b vdd sg13_lv_pmos w=2u l=0.13u
+.ends replica_tg
+
+.subckt replica_tgw a b on off vdd vss
+XN a on  b vss sg13_lv_nmos w=2u l=0.13u    $ reset paths, under 4 kohm at slow
+XP a off b vdd sg13_lv_pmos w=4u l=0.13u
+.ends replica_tgw
+
+* Logic NMOS at 0.15 square. At ff, 105 C an lv NMOS at zero VGS leaks
+* about 30 nA per square.
+.subckt replica_inv a y vdd vss
+XN y a vss vss sg13_lv_nmos w=0.3u l=2u     $ leakage, edges need no speed
+XP y a vdd vdd sg13_lv_pmos w=0.5u l=1u
+.ends replica_inv
+
+.subckt replica_nor2 a b y vdd vss
+XNA y  a vss vss sg13_lv_nmos w=0.3u l=2u
+XNB y  b vss vss sg13_lv_nmos w=0.3u l=2u
+XPA p1 a vdd vdd sg13_lv_pmos w=1u l=1u
+XPB y  b p1  vdd sg13_lv_pmos w=1u l=1u
+.ends replica_nor2
+
+.subckt replica_nor3 a b c y vdd vss
+XNA y  a vss vss sg13_lv_nmos w=0.3u l=2u
+XNB y  b vss vss sg13_lv_nmos w=0.3u l=2u
+XNC y  c vss vss sg13_lv_nmos w=0.3u l=2u
+XPA p1 a vdd vdd sg13_lv_pmos w=1.5u l=1u
+XPB p2 b p1  vdd sg13_lv_pmos w=1.5u l=1u
+XPC y  c p2  vdd sg13_lv_pmos w=1.5u l=1u
+.ends replica_nor3
+
+* ----------------------------------------------------------------------------
+* Replica
+* ----------------------------------------------------------------------------
+.subckt replica vref rst inta join intb pd out_a out_b vbn vdd vss
+
+* phase decode
+XI1 pd    en     vdd vss replica_inv
+XI2 rst   rst_b  vdd vss replica_inv
+XI3 inta  inta_b vdd vss replica_inv
+XI4 intb  intb_b vdd vss replica_inv
+XG1 inta intb          short         vdd vss replica_nor2
+XI5 short short_b      vdd vss replica_inv
+XG2 rst  inta intb     park          vdd vss replica_nor3
+XI6 park  park_b       vdd vss replica_inv
+XG3 rst  inta join     free_cal      vdd vss replica_nor3
+XI7 free_cal hold_cal  vdd vss replica_inv
+XG4 rst  pd            clear_b       vdd vss replica_nor2
+XI8 clear_b clear      vdd vss replica_inv
+XG5 hold_cal pd        free          vdd vss replica_nor2
+XI9 free  hold         vdd vss replica_inv
+
+* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_hi 689
+* Vth/Vs is 113/8, centred on the whole circuit's calibrated cutoff at tt. Moving r_hi by one unit steps the ratio by 0.94%, with
+* the top segment taking up the difference.
+XMS top pd vref vdd sg13_lv_pmos w=10u l=0.13u   $ 0.2% of the string, ratios unaffected
+XD1  vss d64a vss replica_r64
+XD2  d64a d64b vss replica_r64
+XD3  d64b d64c vss replica_r64
+XD4  d64c d64d vss replica_r64
+XD5  d64d d64e vss replica_r64
+XD6  d64e d64f vss replica_r64
+XD7  d64f d64g vss replica_r64
+XD8  d64g d512 vss replica_r64
+XD9  d512 d528 vss replica_r16
+XD10 d528 d544 vss replica_r16
+XD11 d544 d548 vss replica_r4
+XD12 d548 d552 vss replica_r4
+XD13 d552 vn   vss replica_r4
+XD14 vn   cm   vss replica_r4
+XD15 cm   vp   vss replica_r4
+XD16 vp   d568 vss replica_r4
+XD17 d568 d572 vss replica_r4
+XD18 d572 rlo  vss replica_r4
+XD19 rlo  d640 vss replica_r64
+XD20 d640 d656 vss replica_r16
+XD21 d656 d672 vss replica_r16
+XD22 d672 d688 vss replica_r16
+XD23 d688 rhi  vss replica_r1
+XD24 rhi  d705 vss replica_r16
+XD25 d705 d709 vss replica_r4
+XD26 d709 d713 vss replica_r4
+XD27 d713 d717 vss replica_r4
+XD28 d717 d718 vss replica_r1
+XD29 d718 d719 vss replica_r1
+XD30 d719 top  vss replica_r1
+
+* Thevenin of r_hi raised to that of r_lo (23.9 kohm), so the cell's
+* current during a reset shifts CA and CB alike.
+XRS rhi rh vss rppd w=1u l=68.2u b=0        $ 17.7 kohm
+
+* input switches
+XS1 cm gp short short_b vdd vss replica_tg
+XS2 cm gn short short_b vdd vss replica_tg
+XS3 vp gp inta  inta_b vdd vss replica_tg
+XS4 vn gn inta  inta_b vdd vss replica_tg
+XS5 vn gp intb  intb_b vdd vss replica_tg
+XS6 vp gn intb  intb_b vdd vss replica_tg
+
+* output switches
+* The cell output is parked on r_hi through join and compare, so it never
+* floats against the held capacitors. Powered down, CA and CB are held on
+* the idle divider at vss, so no node of the block floats.
+XS7  out rlo   rst  rst_b  vdd vss replica_tgw
+XS8  out rh    park park_b vdd vss replica_tgw
+XS9  out out_a inta inta_b vdd vss replica_tg
+XS10 out out_b intb intb_b vdd vss replica_tg
+XS11 out_a rlo clear clear_b vdd vss replica_tgw
+XS12 out_b rh  hold free   vdd vss replica_tgw
+
+* transconductor, a copy of gm1
+XGM gp gn out vbn en vdd vss gm_cell
+
+* integrating capacitors
+* 12.0 pF node totals at tt with the switches, cell output, wire and
+* comparator input. The comparator gate load depends on the level, so CB
+* at the top of the window reads 0.85% below CA at tt and slow.
+XCA1 out_a vss cap_cmim w=44.17u l=44.17u   $ 2 C1 less 0.3 pF of node load
+XCA2 out_a vss cap_cmim w=44.17u l=44.17u
+XCA3 out_a vss cap_cmim w=44.17u l=44.17u
+XCA4 out_a vss cap_cmim w=44.17u l=44.17u
+XCB1 out_b vss cap_cmim w=44.17u l=44.17u
+XCB2 out_b vss cap_cmim w=44.17u l=44.17u
+XCB3 out_b vss cap_cmim w=44.17u l=44.17u
+XCB4 out_b vss cap_cmim w=44.17u l=44.17u
+
+* wire loads
+XW1 out   vss cparasitic c=10f
+XW2 out_a vss cparasitic c=20f
+XW3 out_b vss cparasitic c=20f
+XW4 gp    vss cparasitic c=5f
+XW5 gn    vss cparasitic c=5f
+XW6 rlo   vss cparasitic c=5f
+XW7 rh    vss cparasitic c=5f
+
+.ends replica

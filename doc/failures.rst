@@ -1,0 +1,182 @@
+==========================
+namur_lowpass design notes
+==========================
+
+1. Failures and fixes
+=====================
+
+Each entry gives what failed, its cause and the fix.
+
+1.1 Logic
+---------
+
+**Reset held from power-up never reached the registers.** In the first
+sar_tb run every output stayed unknown. The clock-gate latch took its enable
+from the state, which was unknown before the first reset edge, so the gated
+clock never rose while reset was already low. The latch now also opens while
+rst_n is low.
+
+**Icarus' $isunknown reported known vectors as unknown.** Inside an automatic
+task of sar_tb it returned true for fully known outputs, so every clock edge
+counted as a failure. The reset test now uses the reduction-XOR compare
+``(^vector) === 1'bx``.
+
+**Done came one clock earlier than the plan's table.** sar_tb expected 118
+clocks from reset release to done. The last decision and the power-down share
+one clock edge, so the count is 32 + 5 x 17 = 117 and done rises 129 us after
+the start of the supply ramp. The testbench now expects 117.
+
+1.2 Sizing
+----------
+
+**The second sizing pass was infeasible.** With monomial fits over the whole
+subthreshold region, the PMOS VGS fit was off by 30% (log rms), and the mirror's
+area, headroom and gm/ID bound could not hold together. The fits now keep
+current densities of 0.1 nA/um and more, and every device is held inside the
+density range that its model was fitted on.
+
+**The pair's gm came out 20% high against simulation.** The pair's source sits
+near 0.4 V, and the first fits used data with the source at the bulk. Pair and
+follower models are now fitted at VSB = 0.4 V.
+
+1.3 Signal path
+---------------
+
+**The mirror pole sat near 1.2 MHz.** The first gm cell (6/10 um mirror,
+4/2 um pair, 0.9 uA tail) lagged far more than the cutoff budget allows, and
+any 60 um2 mirror at 0.45 uA a side stayed near 4.5 MHz, because in weak
+inversion the pole scales with current over gate area. The mirror is now a
+short, wide 60/1 um device in weak inversion, and the denser 2/6 um pair
+needs about 2.2 uA of tail for 13.3 uS, which puts fm between 9.0 and
+10.5 MHz at every corner (``gm_cell`` bench).
+
+**The mirror pole fell to 8.0 MHz at the fast corner's calibrated current.**
+With a 2/5 um pair, the current that the fast corner settles at after
+calibration (cap_bcs needs less gm) was too low. A 2/6 um pair needs more
+current for the same gm and raised fm to 8.8 MHz there.
+
+**The follower pole missed 6 MHz at the fast corner.** A 20/1 um follower
+reached 5.5 MHz because it was not deep enough in weak inversion. A 40/0.5 um
+device with four fingers gives 6.08 MHz.
+
+**The bench's noise plots were not where it looked for them.** After a loop
+of AC runs, ngspice named the noise plots noise3 and noise4, so
+``setplot noise1`` failed. The bench now selects the plot it just made.
+
+**Per-device noise totals did not add up.** ngspice's integrated totals per
+device disagreed with the output total for the OSDI models, so contributions
+are integrated from each device's spectrum.
+
+1.4 Bias
+--------
+
+**A code step kicked the core.** With the DAC units on the core's own gate
+line, a 0 to 31 step moved vp by 14 mV through the switched units' channel
+charge, and the line overshot by 23% with a tail of several microseconds
+through the core loop. The units now hang on their own diode (vq) with units
+four times smaller, and the line settles with tau = 0.24 us.
+
+**Switches on the source side of the units kicked vp harder.** They moved vp
+by 21 mV through Cgs and lost about 16% of the current in the switch drop.
+They were moved back to the drain side.
+
+**The DAC diode read 20% high from a copy of M1.** The copy sat at another
+VDS and drifted by about 5% over temperature through weak-inversion DIBL even
+at 6 um length. The DAC diode is now fed by M2B, a twin of M2 at the same VDS
+that shares R1.
+
+**Start-up sensing on d1 failed.** While starting, g overcharged and d1 fell
+into triode, and the line then trailed for tens of microseconds because the
+gate-follower sink took its bias from the filtered vbs. Start-up now senses
+vsr and the sink has its own diode, so t_bias fell from 20 to 11 us at tt.
+
+**The follower sink drew 3 uA.** The 8/8 um sink carries 11.8 times the
+current of the 1/8 um diode at equal VDS (narrow-width shift), not 8 times.
+The diode now runs at about a twelfth of the sink's current.
+
+**The sink diode M11 left saturation at fast.** At 0.5/8 um its margin was
+-1 mV. It is now 0.15/30 um.
+
+**A larger core pair starved the gate-follower sink.** A 16/12 um M1 dropped
+VGS1 at ff, 105 C to 13 mV, the VDS1 margin went negative and t_bias rose to
+25 us. M1 went back to 8/12 um.
+
+**vbs noise was 56 uVrms at fast.** A 260 kOhm, 15 pF filter let the core's
+flicker noise through. A 4 MOhm, 25 pF filter with four times the mirror and
+R1 area brings it to 24 uVrms.
+
+**vbs took hundreds of microseconds to settle behind the larger filter.**
+The precharge switch across RF is released by a bleed gated from vbs itself,
+and was widened to hold at ss, -40 C.
+
+**The tail current needed was 2.2 uA, not 1.0 uA.** The gm cell's mirror
+pole needs that current (section 1.3). R1 was shortened from 160 to 74 um,
+which gives 2.17 uA at code 14 with the half cell on (``bias_dc`` at tt), and
+the vbs mirror was halved to keep the sink near 2.2 uA.
+
+1.5 Whole circuit
+-----------------
+
+**The SAR ran at twice the clock rate in the whole bench.** The adc_bridge
+from the clock buffer had separate low and high thresholds, so each edge
+passed through the unknown state, and 0 to X and X to 1 are both rising
+edges in Verilog. Done came at 70 us instead of 129 us, every integration was
+half as long, and the code railed at 31. The bridges now use one threshold
+at half the supply.
+
+**The logic never left its unknown state when the clock started after
+reset.** With the bench clock starting only when rst_n rose, no gated clock
+edge came while reset was low, and the initial reset level gave the
+asynchronous reset no edge either. The bench clock now runs through the
+ramp, as the chip's clock does.
+
+1.6 Calibration replica and comparator
+--------------------------------------
+
+**The comparator stuck on one decision.** A NAND latch hung directly on the
+StrongARM's sn and sp nodes loaded them by its held state and added more
+than 1 mV of hysteresis. Equal inverters now buffer sn and sp ahead of a NOR
+set-reset latch.
+
+**The latch mismatch dominated the offset.** A 4/0.5 um tail resolved the
+StrongARM in about 2 ns, with no pre-gain from the input pair. A stacked
+0.3/4 um tail keeps the pair in weak inversion for longer, and the offset
+sigma fell from 0.93 to 0.63 mV at tt (``comparator`` bench, estimated from
+Pelgrom shifts of each device).
+
+**Logic leaked at ff, 105 C.** An lv NMOS at zero VGS leaks about 30 nA per
+square there, so minimum-length logic drew about 50 nA. Logic NMOS are now
+0.3/2 um and the comparator tail is stacked, which leaves 35 nA.
+
+**The comparator's gate load depends on its input level.** CB reads 0.85%
+below CA at tt and slow with the 96 um2 input pair, which lets part of the
+cell's offset current into the decision. This is still open.
+
+**The divider ratio read from a DC operating point was 0.04% off at fast.**
+In the inta state the cell output rails and its current reaches r_hi. The
+bench reads the taps from the transient late in inta.
+
+**The 5 mV offset case misses at tt and slow.** The decision moves by -0.13%
+and -0.39% of Vth against 0.1%. The cell's large-signal current changes with
+a threshold shift, which the two-phase integration does not cancel (a DC copy
+of the cell with the same shift predicts most of it). Still open.
+
+**The swing reads 10 to 16% above 12 T gm Vs / CA.** The gm cell's output
+resistance is about 5 MOhm, not the 100 MOhm that the budget assumed. A
+prediction from the cell's DC currents, output conductance included, agrees
+within 0.2% at every corner. The tap ratio absorbs the typical part; the
+spread over corners is seen by fc_cal.
+
+**AC runs of the whole circuit crawled or failed to converge.** With pd high
+the held CA and CB floated at DC, and each operating point needed gmin
+stepping with singular-matrix warnings (11.8 s for three AC runs). CA and CB
+are now held on the idle divider, at vss, whenever pd is high, and the same
+runs take 1.2 s.
+
+**The operating point diverged at the fast corner for codes of 16 and up.**
+With pd high the divider's 720 rppd units sit at zero bias, and Newton
+drove their internal nodes past the model's voltage limit (singular matrix,
+no pivot), so one AC run at code 24 did not finish in 5 minutes. The same
+deck with ideal resistors converged in 0.9 s. The whole-circuit decks now
+set rshunt = 1 TOhm, which converges in 1.5 s and loads every node with
+1 pA/V.
