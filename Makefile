@@ -5,11 +5,12 @@ PYTHON  ?= python3
 CONFIG  := signoff/namur_lowpass.toml
 CORNER  ?= tt
 TEMP    ?=
-BENCH   ?= whole frozen noise thd ac startup gm_cell biquad follower bias_dc replica comparator
+BLOCKS  := gm_cell biquad follower bias_dc replica comparator
+BENCH   ?= whole frozen noise thd ac startup sar_tb $(BLOCKS)
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff clean
+.PHONY: size sim cal test pytest signoff blocks clean
 
 # sweeps, fits and the geometric program
 size:
@@ -25,13 +26,21 @@ sim:
 cal:
 	signoff sim $(CONFIG) whole --corner tt
 
+# block benches, whose margins no row judges, at the three corners
+blocks:
+	@for corner in tt slow fast; do \
+		for bench in $(BLOCKS); do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest signoff blocks
 
 clean:
 	rm -rf build

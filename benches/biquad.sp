@@ -64,9 +64,9 @@ echo "peaking_db = $&peaking_db"
 echo "gain_1k_db = $&gain_1k_db"
 echo "q = $&q"
 
-* node totals, drawn capacitor plus device loads from op-point capacitances at tt
-echo "c_m_pf = 6.01"
-echo "c_x_pf = 3.00"
+* Node totals at tt, drawn capacitor plus device loads read from operating
+* point capacitances once: m 6.01 pF, x 2.76 pF. They are not printed as
+* figures because this deck does not compute them.
 
 * noise from 100 Hz to 1 MHz, contributors integrated from the spectra
 noise v(out) vi dec 20 100 1meg 1

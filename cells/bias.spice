@@ -11,20 +11,30 @@ XP1  d1  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ large area for 1/f on v
 XP2  vp  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ diode, twin of P1
 
 * K = 8 pair
-* M2 is split in two twins that share R1, so R1 carries 2 I and
-* I = n U_T ln 8 / (2 R1). M2B sends its copy straight to the DAC diode at the
-* same VDS as M2, which keeps the DAC ratio free of DIBL.
-XM1  d1  g   vss vss sg13_lv_nmos w=8u   l=12u ng=1    $ weak inversion, long for DIBL and 1/f
-XM2  vp  g   s2  vss sg13_lv_nmos w=64u  l=12u ng=8    $ eight M1 fingers, K = 8
-XM2B vq  g   s2  vss sg13_lv_nmos w=64u  l=12u ng=8    $ twin of M2
-XR1  s2  vss vss rppd w=1u l=74u b=8                   $ 175 kohm, trim by l
+* M2 is split in two twins that share R1, so R1 carries 2 I. M2B sends its
+* copy straight to the DAC diode at the same VDS as M2, which keeps the DAC
+* ratio free of DIBL.
+* M1 runs at about six times the current density of the gm cell pair, with
+* gm/ID near 6 against the pair's 12 at 27 C. The pair's gm then follows
+* 1/R1 over -40 to 105 C. At the pair's own density the core current still
+* outran the fall of the pair's gm/ID, and the pair gm fell about 6 % over
+* that range.
+XM1  d1  g   vss vss sg13_lv_nmos w=0.5u  l=50u ng=1   $ W/L 0.01, gm/ID near 6
+XM2  vp  g   s2  vss sg13_lv_nmos w=4u    l=50u ng=8   $ eight M1 fingers, K = 8
+XM2B vq  g   s2  vss sg13_lv_nmos w=4u    l=50u ng=8   $ twin of M2
+XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near code 14
 
 * M1 gate follower
-* VGS1 is only 55 mV at ff, 105 C. The long narrow follower adds its own VGS
-* to VDS1 there. Its sink has its own diode rather than a gate on vsr, because
-* the core current follows VDS1 through M1's output conductance and the vbs
-* filter would drag it for tens of microseconds after power-up.
-XM3  vdd d1  g   vss sg13_lv_nmos w=0.15u l=30u        $ large VGS at ff
+* The follower lifts VDS1 above VGS1. Its sink has its own diode rather than
+* a gate on vsr, because the core current follows VDS1 through M1's output
+* conductance and the vbs filter would drag it for tens of microseconds
+* after power-up. VGS1 lies between 0.47 and 0.61 V over the corners, so the
+* follower is short and wide to leave P1 its VDS at 1.08 V.
+* CC holds the loop's dominant pole at d1. Without it the core falls into a
+* relaxation oscillation of about 10 us once M1 runs in strong inversion,
+* because d1 drops M1 out of saturation and M4 alone slews g back.
+XM3  vdd d1  g   vss sg13_lv_nmos w=2u    l=1u         $ small VGS, P1 margin at slow
+XCC  d1  vss cap_cmim w=10u l=10u                      $ 150 fF, dominant pole of the loop
 XPF  vf  vp  vdd vdd sg13_lv_pmos w=1.2u  l=18u ng=2   $ I / 4
 XM11 vf  vf  vss vss sg13_lv_nmos w=0.15u l=30u        $ diode, VGS >= 0.18 V at ff
 XM4  g   vf  vss vss sg13_lv_nmos w=0.3u  l=30u        $ sink, sets the loop speed
@@ -44,7 +54,7 @@ XM6  vp  x   vss vss sg13_lv_nmos w=0.15u l=10u        $ pull-down, low leakage
 * The DAC units hang on their own diode vq instead of vp. A code change kicks
 * their gate line by about 18 mV, which vq recovers in 0.3 us while the core
 * loop would take several microseconds.
-XPQ  vq  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 4 units, carries I
+XPQ  vq  vq  vdd vdd sg13_lv_pmos w=0.9u  l=4.5u ng=6  $ 3 units, carries I
 
 * bit inverters
 XNV4 trim4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -60,14 +70,18 @@ XPV0 trim0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNVH halfb  half  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* unit sources, one unit is two 0.15u/4.5u fingers (I / 4)
-XUB  nb  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=64 $ 32 units, offset
+* unit sources, one unit is two 0.15u/4.5u fingers (I / 3)
+* The offset is 21 units, so codes 0 to 31 span 21.5 to 52.5 units with the
+* half cell on, a ratio of 2.4. The core holds gm nearly flat over
+* temperature, so slow and fast must be reached at 27 C as well as at their
+* own temperature.
+XUB  nb  vq  vdd vdd sg13_lv_pmos w=6.3u  l=4.5u ng=42 $ 21 units, offset
 XU4  n4  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 16 units
 XU3  n3  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=16 $ 8 units
 XU2  n2  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 4 units
 XU1  n1  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=4  $ 2 units
 XU0  n0  vq  vdd vdd sg13_lv_pmos w=0.3u  l=4.5u ng=2  $ 1 unit
-XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.15u l=4.5u ng=1  $ half unit, VSG 0.30 V at ff
+XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.15u l=4.5u ng=1  $ half unit, VSG 0.40 V at ff
 
 * series switches, offset switch held on to match
 XSB  vbn vss    nb  vdd sg13_lv_pmos w=0.3u l=0.5u

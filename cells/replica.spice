@@ -91,8 +91,8 @@ XI8 clear_b clear      vdd vss replica_inv
 XG5 hold_cal pd        free          vdd vss replica_nor2
 XI9 free  hold         vdd vss replica_inv
 
-* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_hi 689
-* Vth/Vs is 113/8, centred on the whole circuit's calibrated cutoff at tt. Moving r_hi by one unit steps the ratio by 0.94%, with
+* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_hi 690
+* Vth/Vs is 114/8, centred on the whole circuit's calibrated cutoff at tt. Moving r_hi by one unit steps the ratio by 0.94%, with
 * the top segment taking up the difference.
 XMS top pd vref vdd sg13_lv_pmos w=10u l=0.13u   $ 0.2% of the string, ratios unaffected
 XD1  vss d64a vss replica_r64
@@ -117,18 +117,18 @@ XD19 rlo  d640 vss replica_r64
 XD20 d640 d656 vss replica_r16
 XD21 d656 d672 vss replica_r16
 XD22 d672 d688 vss replica_r16
-XD23 d688 rhi  vss replica_r1
-XD24 rhi  d705 vss replica_r16
-XD25 d705 d709 vss replica_r4
-XD26 d709 d713 vss replica_r4
-XD27 d713 d717 vss replica_r4
-XD28 d717 d718 vss replica_r1
+XD23 d688 d689 vss replica_r1
+XD24 d689 rhi  vss replica_r1
+XD25 rhi  d706 vss replica_r16
+XD26 d706 d710 vss replica_r4
+XD27 d710 d714 vss replica_r4
+XD28 d714 d718 vss replica_r4
 XD29 d718 d719 vss replica_r1
 XD30 d719 top  vss replica_r1
 
 * Thevenin of r_hi raised to that of r_lo (23.9 kohm), so the cell's
 * current during a reset shifts CA and CB alike.
-XRS rhi rh vss rppd w=1u l=68.2u b=0        $ 17.7 kohm
+XRS rhi rh vss rppd w=1u l=69.0u b=0        $ 17.9 kohm
 
 * input switches
 XS1 cm gp short short_b vdd vss replica_tg

@@ -95,7 +95,9 @@ marked pending name a part that is not built yet; signoff/pending lists them.
    * - R12
      - The DAC range had almost no room at its top.
      - erodes margin at slow
-     - Typical lands at code 14, three codes spare at each end.
+     - Typical lands at code 14. With the DAC of A1 the whole bench lands at
+       code 29 at slow and 2 at fast, two codes spare at each end instead of
+       three (listed in signoff/pending).
      - ``whole`` prints ``code_spare_low`` and ``code_spare_high``.
    * - S1
      - The half-unit cell was planned on during trials. A high decision
@@ -109,3 +111,16 @@ marked pending name a part that is not built yet; signoff/pending lists them.
      - ``sar_tb`` sweeps the target from 0 to 32 in 0.1 LSB steps and fails
        any result more than half an LSB away; the planted fault
        ``half_cell_in_trials`` must make it fail.
+   * - A1
+     - With the pair in moderate inversion (R4) and the bias core in weak
+       inversion, the frozen-code cutoff drifted by 13% over -40 to 105 C
+       (fc_frozen 8.3 to 12.4% against 8%).
+     - breaks fc_frozen
+     - The core's M1 runs at about six times the pair's current density
+       (gm/ID near 6), so the pair's gm follows 1/R1, with a 150 fF dominant
+       pole at d1 against a relaxation oscillation. The DAC offset is 21
+       units instead of 32 (codes span 0.61 to 1.48 of code 14). This
+       changes the plan's subthreshold core and its DAC range, and has not
+       had the plan's independent review yet (listed in signoff/pending).
+     - ``frozen`` at every corner; ``startup``; ``whole`` prints the code
+       and its spare codes at each end.

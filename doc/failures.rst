@@ -180,3 +180,43 @@ no pivot), so one AC run at code 24 did not finish in 5 minutes. The same
 deck with ideal resistors converged in 0.9 s. The whole-circuit decks now
 set rshunt = 1 TOhm, which converges in 1.5 s and loads every node with
 1 pA/V.
+
+**The rejection figure reached 21.1 dB at the fast corner (limit 17 to 21).**
+The mirror pole-zero pair had lifted Q to 0.737, so the calibrated -3 dB
+point sat 4% above f0 and the 1.5 MHz tone fell further down the slope. The
+drawn C2 was trimmed from 2.84 to 2.60 pF, which gives Q = 0.71 at tt (``ac``
+bench) and 20.5 dB at fast (``signoff sim ... whole --corner fast``).
+
+1.7 Cutoff over temperature
+---------------------------
+
+**The cutoff with a frozen code drifted 13% over -40 to 105 C.** The first
+full run gave fc_frozen = 8.25% at tt, 12.4% at slow and 9.2% at fast
+(``signoff run``, schematic). The gm cell's pair must keep VGS >= 0.18 V at
+ff, 105 C, so it runs in moderate inversion (gm/ID near 12 to 16), while the
+weak-inversion core made the tail current follow n U_T ln K / R, which holds
+only a weak-inversion gm. With an ideal current proportional to T / R(T) the
+2/6 um pair's gm falls from 14.4 to 12.3 uS over the range at tt. Three
+attempts were made.
+
+1. The core's M1 was moved to the pair's own current density. The pair's gm
+   still fell about 6% over temperature (a probe deck feeding one gm cell
+   from the bias at a fixed code), because the core current outran the fall
+   of the pair's gm/ID.
+2. M1 was made denser still (1/100 um), with a follower of 2/1 um so that P1
+   keeps its VDS at 1.08 V. The core fell into a relaxation oscillation of
+   about 10 us: a dip at d1 pushes the strong-inversion M1 out of saturation,
+   M3 turns off and only M4 pulls g back. The SAR settled on code 1 and the
+   cutoff was 380 kHz (frozen at tt: 23.9%).
+3. M1 at 0.5/50 um (gm/ID near 6, about six times the pair's density) with
+   150 fF from d1 to vss as the loop's dominant pole, R1 of 237 um, and a DAC
+   offset of 21 units instead of 32, because a gm that is flat over
+   temperature has to reach the slow and fast corners at 27 C too. fc_frozen
+   is 1.66% at tt, 7.02% at slow and 1.25% at fast, and bias_startup stays
+   at 14.8 to 22.7 us. A 0.38 pF capacitor alone also stopped the
+   oscillation but settled in 31 to 34 us, over the 30 us limit.
+
+**The slow corner keeps 1% of margin at 105 C.** At slow and 105 C the tail
+M5 sits at a VDS near 0.26 V while the line diode M8 sits near 0.49 V, so the
+tail-to-line current ratio falls from 0.97 at 27 C to 0.92 at 105 C. Putting
+M8's drain at the tail's level would remove it. Not done yet.
