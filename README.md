@@ -62,7 +62,9 @@ the cutoff is 501.6 kHz at tt, 402.3 kHz at slow and 628.3 kHz at fast. The
 supply current with the calibration idle is 8.3 uA at slow and 13.1 uA at
 fast, where no row holds it. One whole-bench run at tt takes about 4 minutes
 of CPU (`make cal`), and the sign-off run takes 4 minutes on 8 cores (25
-minutes of CPU).
+minutes of CPU). The whole CI job (.ci/run on a fresh clone: pytest, the
+sign-off run and the block benches at three corners) took 9.5 minutes on 8
+cores and 30 minutes of CPU.
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
 prints that list. Design failures and their fixes are kept in
