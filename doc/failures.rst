@@ -148,16 +148,20 @@ Pelgrom shifts of each device).
 square there, so minimum-length logic drew about 50 nA. Logic NMOS are now
 0.3/2 um and the comparator tail is stacked, which leaves 35 nA.
 
-**The comparator's gate load depends on its input level.** CB reads 0.85%
-below CA at tt and slow with the 96 um2 input pair, which lets part of the
-cell's offset current into the decision. This is still open.
+**The comparator's gate load depends on its input level.** CB read 0.85%
+below CA at tt and slow with the 96 um2 input pair and a 0.9 uA tail fixture,
+which lets part of the cell's offset current into the decision. With the
+2.17 uA fixture the replica bench reads -0.0007% at tt but 12.2% at slow,
+which is not explained yet. Still open.
 
 **The divider ratio read from a DC operating point was 0.04% off at fast.**
 In the inta state the cell output rails and its current reaches r_hi. The
 bench reads the taps from the transient late in inta.
 
-**The 5 mV offset case misses at tt and slow.** The decision moves by -0.13%
-and -0.39% of Vth against 0.1%. The cell's large-signal current changes with
+**The 5 mV offset case misses at slow.** With a 0.9 uA tail fixture the
+decision moved by -0.13% and -0.39% of Vth at tt and slow against 0.1%. At
+the design current of 2.17 uA it moves by -0.096% at tt, -0.32% at slow and
++0.015% at fast (``replica`` bench). The cell's large-signal current changes with
 a threshold shift, which the two-phase integration does not cancel (a DC copy
 of the cell with the same shift predicts most of it). Still open.
 
