@@ -71,7 +71,41 @@ prints that list. Design failures and their fixes are kept in
 doc/failures.rst, and the review findings with the runs that cover them in
 doc/design_review.rst.
 
-## 2. Sizing
+## 2. Running
+
+The tools are those of the machine image: ngspice 45 with the kit's OSDI
+models and the d_cosim code model, Icarus Verilog, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line
+of `SIGNOFF PASS` from `signoff` is signed off. The Python packages are in
+requirements.txt.
+
+Set up and calibrate the whole circuit at typical (prints the calibrated
+code and cutoff):
+
+```
+python3 -m pip install -r requirements.txt
+make cal
+```
+
+Run the tests and the sign-off:
+
+```
+make test
+```
+
+`make test` runs pytest on the measurement and sizing code, then
+`signoff run signoff/namur_lowpass.toml`, then the block benches at the three
+corners (`make blocks`), which print every saturation margin. The design is
+not signed off yet: the sign-off run ends in `SIGNOFF OPEN`, because the
+items in signoff/pending are still open. Other targets:
+
+| target | does |
+|---|---|
+| `make size` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos, fits, and the geometric program, with a table of model against simulation |
+| `make sim CORNER=slow TEMP=105` | every bench at one corner through `signoff sim` (`BENCH=whole` for one) |
+| `make cal` | the whole bench at tt |
+
+## 3. Sizing
 
 `make size` sweeps sg13_lv_nmos and sg13_lv_pmos at typical over length,
 gate voltage, drain voltage and source-bulk voltage, fits monomial models of
@@ -109,37 +143,6 @@ counts only the mirror's own gate capacitance, so the cells needed about
 the pair's drain and the diode's wiring included (``gm_cell`` bench, fm of
 9.3 MHz at tt). The cells' devices and the reason for each size are given
 beside each device in cells/.
-
-## 3. Running
-
-The tools are those of the machine image: ngspice 45 with the kit's OSDI
-models and the d_cosim code model, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line
-of `SIGNOFF PASS` from `signoff` is signed off. The Python packages are in
-requirements.txt.
-
-Set up and calibrate the whole circuit at typical (prints the calibrated
-code and cutoff):
-
-```
-python3 -m pip install -r requirements.txt
-make cal
-```
-
-Run the tests and the sign-off:
-
-```
-make test
-```
-
-`make test` runs pytest on the measurement and sizing code, then
-`signoff run signoff/namur_lowpass.toml`. Other targets:
-
-| target | does |
-|---|---|
-| `make size` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos, fits, and the geometric program, with a table of model against simulation |
-| `make sim CORNER=slow TEMP=105` | every bench at one corner through `signoff sim` (`BENCH=whole` for one) |
-| `make cal` | the whole bench at tt |
 
 ## 4. Layout of the repository
 
