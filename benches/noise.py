@@ -15,7 +15,6 @@ def noise_deck(corner, code):
         ".control",
         f"noise v(out) vin dec 40 {BAND_HZ[0]:g} {BAND_HZ[1]:g} 1",
         "setplot noise1",
-        "wrdata noise_total.txt onoise_spectrum",
         "set filetype=ascii",
         "write noise_spectra.raw",
         ".endc",
@@ -74,12 +73,14 @@ def run():
     code, _ = bench.trim_search(corner)
     bench.run_ngspice(corner, noise_deck(corner, code), "noise")
 
-    table = measure.read_table(corner.folder / "noise_total.txt", ["density"])
-    total = measure.rms_noise(table["scale"], table["density"], *BAND_HZ)
+    vectors = read_raw(corner.folder / "noise_spectra.raw")
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise measure.MeasureError("noise spectra lack the total or the frequency")
+    total = measure.rms_noise(vectors["frequency"], vectors["onoise_spectrum"], *BAND_HZ)
 
     bench.figure("code", code)
     bench.figure("vn_out_uvrms", total * 1e6)
-    parts = contributions(read_raw(corner.folder / "noise_spectra.raw"))
+    parts = contributions(vectors)
     for rank, (name, value) in enumerate(parts[:LISTED], 1):
         print(f"noise part {rank}: {name} {value * 1e6:.2f} uVrms")
 
