@@ -39,13 +39,16 @@ RH   sh half  1k
 Vcs  cs 0 {vcs}
 VL1  cs  ld1 0
 XSW1 ld1 vdd lt1 vss sg13_lv_nmos w=1u l=0.5u
-XT1  lt1 vbn vss vss sg13_lv_nmos w=3u l=12u
+XT1A lt1 vbn lt1_s vss sg13_lv_nmos w=3u l=6u
+XT1B lt1_s vbn vss vss sg13_lv_nmos w=3u l=6u
 VL2  cs  ld2 0
 XSW2 ld2 vdd lt2 vss sg13_lv_nmos w=1u l=0.5u
-XT2  lt2 vbn vss vss sg13_lv_nmos w=3u l=12u
+XT2A lt2 vbn lt2_s vss sg13_lv_nmos w=3u l=6u
+XT2B lt2_s vbn vss vss sg13_lv_nmos w=3u l=6u
 VL3  cs  ld3 0
 XSW3 ld3 vdd lt3 vss sg13_lv_nmos w=1u l=0.5u
-XT3  lt3 vbn vss vss sg13_lv_nmos w=3u l=12u
+XT3A lt3 vbn lt3_s vss sg13_lv_nmos w=3u l=6u
+XT3B lt3_s vbn vss vss sg13_lv_nmos w=3u l=6u
 Vout fo 0 {vout}
 VLS  fo ls 0
 XSNK ls vbs vss vss sg13_lv_nmos w=8u l=8u

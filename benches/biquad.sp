@@ -14,7 +14,8 @@ vss   vss  0  0
 * tail bias, ideal current into a copy of the tail stack
 ib    vdf  vbn  2u
 xsw   vbn  vdf  tb   vss  sg13_lv_nmos w=1u l=0.5u
-xtl   tb   vbn  vss  vss  sg13_lv_nmos w=3u l=12u
+xtlA tb vbn tb_s vss sg13_lv_nmos w=3u l=6u
+xtlB tb_s vbn vss vss sg13_lv_nmos w=3u l=6u
 
 * sink bias, 0.21 uA into the line diode
 ibs   vdf  vbs  0.21u

@@ -20,7 +20,8 @@ Rref  vref_s vref 10
 Vbs   vbsup 0 {vdd}
 Ib    vbsup vbn 2.17u
 XMF6  vbn   vbsup tf  0 sg13_lv_nmos w=1u l=0.5u
-XMF5  tf    vbn   0   0 sg13_lv_nmos w=3u l=12u
+XMF5A tf vbn tf_s 0 sg13_lv_nmos w=3u l=6u
+XMF5B tf_s vbn 0 0 sg13_lv_nmos w=3u l=6u
 
 * ----------------------------------------------------------------------------
 * Phases, two trials after power-down

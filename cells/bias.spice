@@ -96,7 +96,8 @@ XSH  vbn halfb  nh  vdd sg13_lv_pmos w=0.3u l=0.5u
 * vbn line diode
 * ----------------------------------------------------------------------------
 XM7  vbn vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
-XM8  t   vbn vss vss sg13_lv_nmos w=3u l=12u           $ copy of the tail device
+XM8A t   vbn t_s vss sg13_lv_nmos w=3u l=6u          $ copy of the tail stack
+XM8B t_s vbn vss vss sg13_lv_nmos w=3u l=6u
 
 * ----------------------------------------------------------------------------
 * vbs line

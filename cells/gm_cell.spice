@@ -4,16 +4,21 @@
 .subckt gm_cell inp inn out vbn en vdd vss
 
 * input pair
-XM1 d1  inp cs  vss sg13_lv_nmos w=2u  l=6u     $ dense, so more tail current for fm
-XM2 out inn cs  vss sg13_lv_nmos w=2u  l=6u     $ 12 um2, offset sigma 1.6 mV
+XM1 d1  inp cs  vss sg13_lv_nmos w=2u  l=6u        $ dense, so more tail current for fm
+XM2 out inn cs  vss sg13_lv_nmos w=2u  l=6u        $ 12 um2, offset sigma 1.6 mV
 
 * mirror load
-XM3 d1  d1  vdd vdd sg13_lv_pmos w=60u l=1u     $ 60 um2 mismatch floor, short
-XM4 out d1  vdd vdd sg13_lv_pmos w=60u l=1u     $ and weak for fm above 8 MHz
+* Six 10 um fingers keep the kit's valid range and shrink the drain
+* junction on d1, so the pole sits near 13 MHz against 9 MHz for one finger.
+XM3 d1  d1  vdd vdd sg13_lv_pmos w=60u l=1u ng=6   $ 60 um2 mismatch floor, short
+XM4 out d1  vdd vdd sg13_lv_pmos w=60u l=1u ng=6   $ and weak for fm above 8 MHz
 
 * tail behind its switch
-XM6 cs  en  t   vss sg13_lv_nmos w=1u  l=0.5u   $ copied 1:1 by the line diode
-XM5 t   vbn vss vss sg13_lv_nmos w=3u  l=12u    $ copied 1:1 by the line diode
+* The 12 um tail is two 6 um devices in series on one gate, inside the
+* kit's valid length.
+XM6  cs  en  t   vss sg13_lv_nmos w=1u  l=0.5u     $ copied 1:1 by the line diode
+XM5A t   vbn t5  vss sg13_lv_nmos w=3u  l=6u       $ upper half of the 3/12 tail
+XM5B t5  vbn vss vss sg13_lv_nmos w=3u  l=6u       $ lower half, copied 1:1 by the line diode
 
 * wire loads
 XCW1 d1 vss cparasitic c=5f
