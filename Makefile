@@ -7,10 +7,12 @@ CORNER  ?= tt
 TEMP    ?=
 BLOCKS  := gm_cell biquad follower bias_dc replica comparator
 BENCH   ?= whole frozen noise thd ac startup sar_tb $(BLOCKS)
+CROSSINGS := ss_hot ff_hot_low ff_cold ss_bcs ff_wcs ff_wcs_low
+SHORTEST  := $(BLOCKS) startup bias_loop
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks clean
+.PHONY: size sim cal test pytest signoff blocks crossings clean
 
 # sweeps, fits and the geometric program
 size:
@@ -27,12 +29,30 @@ cal:
 	signoff sim $(CONFIG) whole --corner tt
 
 # block benches, whose margins no row judges, at the three corners
+# They read operating points by device name, so they run on the schematics.
 blocks:
 	@for corner in tt slow fast; do \
 		for bench in $(BLOCKS); do \
-			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; \
 		done; \
 	done
+
+# shortest bench of each block and the whole circuit at the crossings
+# Outside CI. Each corner writes build/crossings/CORNER.log; run with -j.
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/$*.log
+	@for bench in $(SHORTEST); do \
+		signoff sim benches/crossings.toml $$bench --corner $* --schematic \
+			--out build/crossings/$*-$$bench >> build/crossings/$*.log 2>&1 \
+			|| echo "$$bench $*: FAILED" >> build/crossings/$*.log; \
+	done
+	@signoff sim benches/crossings.toml whole --corner $* \
+		--out build/crossings/$*-whole >> build/crossings/$*.log 2>&1 \
+		|| echo "whole $*: FAILED" >> build/crossings/$*.log
+	@grep -h "^[a-z_]* $*:" build/crossings/$*.log
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -40,9 +40,6 @@ let gain = db(v(out))
 let gain_x = db(v(xdut.x))
 let reference = gain[0]
 let peaking = vecmax(gain) - reference
-if peaking < 0
-  let peaking = 0
-end
 meas ac f3db when vdb(out)=reference-3.0103 fall=1
 let phase_x = cph(v(xdut.x)) * 180 / pi
 meas ac f0 when phase_x=-90 cross=1

@@ -14,8 +14,11 @@ vss   vss  0  0
 * tail bias, ideal current into a copy of the tail stack
 ib    vdf  vbn  2u
 xsw   vbn  vdf  tb   vss  sg13_lv_nmos w=1u l=0.5u
-xtlA tb vbn tb_s vss sg13_lv_nmos w=3u l=6u
-xtlB tb_s vbn vss vss sg13_lv_nmos w=3u l=6u
+xtlA  tb   vbn  tb_s vss  sg13_lv_nmos w=10u l=4u ng=2
+xtlB  tb_s vbn  vss  vss  sg13_lv_nmos w=10u l=4u ng=2
+
+* four thermal voltages
+but   ut4  0  v = 4*8.617e-5*(temper+273.15)
 
 * sink bias, 0.21 uA into the line diode
 ibs   vdf  vbs  0.21u
@@ -65,6 +68,36 @@ echo "peaking_db = $&peaking_db"
 echo "gain_1k_db = $&gain_1k_db"
 echo "q = $&q"
 
+* saturation margins in place, VDS - VDSAT less 4 U_T
+* A stack on one gate saturates at its top segment, so each tail is read at
+* its upper half. M3 is the mirror diode, M2 of gm2 has its gate on its drain.
+op
+let four_ut = v(ut4)
+let sat_gm1_m1 = abs(@n.xbq.xgm1.xm1.nsg13_lv_nmos[vds]) - abs(@n.xbq.xgm1.xm1.nsg13_lv_nmos[vdss]) - four_ut
+echo "sat_margin_gm1_m1 = $&sat_gm1_m1"
+let sat_gm1_m2 = abs(@n.xbq.xgm1.xm2.nsg13_lv_nmos[vds]) - abs(@n.xbq.xgm1.xm2.nsg13_lv_nmos[vdss]) - four_ut
+echo "sat_margin_gm1_m2 = $&sat_gm1_m2"
+let sat_gm1_m3 = abs(@n.xbq.xgm1.xm3.nsg13_lv_pmos[vds]) - abs(@n.xbq.xgm1.xm3.nsg13_lv_pmos[vdss]) - four_ut
+echo "sat_margin_gm1_m3 = $&sat_gm1_m3"
+let sat_gm1_m4 = abs(@n.xbq.xgm1.xm4.nsg13_lv_pmos[vds]) - abs(@n.xbq.xgm1.xm4.nsg13_lv_pmos[vdss]) - four_ut
+echo "sat_margin_gm1_m4 = $&sat_gm1_m4"
+let sat_gm1_m5 = abs(@n.xbq.xgm1.xm5a.nsg13_lv_nmos[vds]) - abs(@n.xbq.xgm1.xm5a.nsg13_lv_nmos[vdss]) - four_ut
+echo "sat_margin_gm1_m5 = $&sat_gm1_m5"
+let sat_gm2_m1 = abs(@n.xbq.xgm2.xm1.nsg13_lv_nmos[vds]) - abs(@n.xbq.xgm2.xm1.nsg13_lv_nmos[vdss]) - four_ut
+echo "sat_margin_gm2_m1 = $&sat_gm2_m1"
+let sat_gm2_m2 = abs(@n.xbq.xgm2.xm2.nsg13_lv_nmos[vds]) - abs(@n.xbq.xgm2.xm2.nsg13_lv_nmos[vdss]) - four_ut
+echo "sat_margin_gm2_m2 = $&sat_gm2_m2"
+let sat_gm2_m3 = abs(@n.xbq.xgm2.xm3.nsg13_lv_pmos[vds]) - abs(@n.xbq.xgm2.xm3.nsg13_lv_pmos[vdss]) - four_ut
+echo "sat_margin_gm2_m3 = $&sat_gm2_m3"
+let sat_gm2_m4 = abs(@n.xbq.xgm2.xm4.nsg13_lv_pmos[vds]) - abs(@n.xbq.xgm2.xm4.nsg13_lv_pmos[vdss]) - four_ut
+echo "sat_margin_gm2_m4 = $&sat_gm2_m4"
+let sat_gm2_m5 = abs(@n.xbq.xgm2.xm5a.nsg13_lv_nmos[vds]) - abs(@n.xbq.xgm2.xm5a.nsg13_lv_nmos[vdss]) - four_ut
+echo "sat_margin_gm2_m5 = $&sat_gm2_m5"
+let sat_fo_m1 = @n.xfo.xm1.nsg13_lv_nmos[vds] - @n.xfo.xm1.nsg13_lv_nmos[vdss] - four_ut
+echo "sat_margin_follower_m1 = $&sat_fo_m1"
+let sat_fo_m2 = @n.xfo.xm2.nsg13_lv_nmos[vds] - @n.xfo.xm2.nsg13_lv_nmos[vdss] - four_ut
+echo "sat_margin_follower_m2 = $&sat_fo_m2"
+
 * Node totals at tt, drawn capacitor plus device loads read from operating
 * point capacitances once: m 6.01 pF, x 2.76 pF. They are not printed as
 * figures because this deck does not compute them.
@@ -88,7 +121,8 @@ let ps = onoise_n.xfo.xm1.nsg13_lv_nmos^2
 let vn_follower_uvrms = sqrt(mean((ps[0,nf-2] + ps[1,nf-1])*df/2)*(nf-1))*1e6
 let ps = onoise_n.xfo.xm2.nsg13_lv_nmos^2 + onoise_n.xds.nsg13_lv_nmos^2
 let vn_sink_uvrms = sqrt(mean((ps[0,nf-2] + ps[1,nf-1])*df/2)*(nf-1))*1e6
-let ps = onoise_n.xbq.xgm1.xm5.nsg13_lv_nmos^2 + onoise_n.xbq.xgm2.xm5.nsg13_lv_nmos^2
+let ps = onoise_n.xbq.xgm1.xm5a.nsg13_lv_nmos^2 + onoise_n.xbq.xgm1.xm5b.nsg13_lv_nmos^2
+let ps = ps + onoise_n.xbq.xgm2.xm5a.nsg13_lv_nmos^2 + onoise_n.xbq.xgm2.xm5b.nsg13_lv_nmos^2
 let vn_tails_uvrms = sqrt(mean((ps[0,nf-2] + ps[1,nf-1])*df/2)*(nf-1))*1e6
 let ps = onoise_n.xri.nr1^2
 let vn_source_uvrms = sqrt(mean((ps[0,nf-2] + ps[1,nf-1])*df/2)*(nf-1))*1e6

@@ -25,6 +25,7 @@ cl    out  0  2p
 bm1   m1  0  v = v(vdd) - v(out) - 4*8.617e-5*(temper+273.15)
 bm2   m2  0  v = v(out) - 4*8.617e-5*(temper+273.15)
 bmd   md  0  v = v(vbs) - 4*8.617e-5*(temper+273.15)
+but   ut4 0  v = 4*8.617e-5*(temper+273.15)
 
 .control
 op
@@ -35,6 +36,13 @@ echo "isink_ua = $&isink_ua"
 echo "vds_margin_m1 = $&v(m1)"
 echo "vds_margin_m2 = $&v(m2)"
 echo "vds_margin_diode = $&v(md)"
+
+* saturation margins, VDS - VDSAT less 4 U_T
+let four_ut = v(ut4)
+let sat_m1 = @n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss] - four_ut
+let sat_m2 = @n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss] - four_ut
+echo "sat_margin_m1 = $&sat_m1"
+echo "sat_margin_m2 = $&sat_m2"
 
 ac dec 40 1k 1g
 let gain = abs(v(out))

@@ -12,8 +12,8 @@ vss   vss  0  0
 * tail bias, ideal current into a copy of the tail stack
 ib    vdf  vbn  2u
 xsw   vbn  vdf  tb   vss  sg13_lv_nmos w=1u l=0.5u
-xtlA tb vbn tb_s vss sg13_lv_nmos w=3u l=6u
-xtlB tb_s vbn vss vss sg13_lv_nmos w=3u l=6u
+xtlA  tb   vbn  tb_s vss  sg13_lv_nmos w=10u l=4u ng=2
+xtlB  tb_s vbn  vss  vss  sg13_lv_nmos w=10u l=4u ng=2
 
 * differential input through the source impedance
 vip   sp   0  {vcm}  ac 0.5
@@ -31,6 +31,7 @@ bm2   m2  0  v = v(out) - v(xdut.cs) - 4*8.617e-5*(temper+273.15)
 bm3   m3  0  v = v(vdd) - v(xdut.d1) - 4*8.617e-5*(temper+273.15)
 bm4   m4  0  v = v(vdd) - v(out) - 4*8.617e-5*(temper+273.15)
 bm5   m5  0  v = v(xdut.t) - 4*8.617e-5*(temper+273.15)
+but   ut4 0  v = 4*8.617e-5*(temper+273.15)
 
 .control
 let itail = 2u
@@ -82,6 +83,20 @@ echo "vds_margin_m2 = $&v(m2)"
 echo "vds_margin_m3 = $&v(m3)"
 echo "vds_margin_m4 = $&v(m4)"
 echo "vds_margin_m5 = $&v(m5)"
+
+* saturation margin VDS - VDSAT from the model, less 4 U_T
+* A stack on one gate saturates at its top segment, so M5 is read at M5A.
+let four_ut = v(ut4)
+let sat_m1 = @n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss] - four_ut
+let sat_m2 = @n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss] - four_ut
+let sat_m3 = abs(@n.xdut.xm3.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm3.nsg13_lv_pmos[vdss]) - four_ut
+let sat_m4 = abs(@n.xdut.xm4.nsg13_lv_pmos[vds]) - abs(@n.xdut.xm4.nsg13_lv_pmos[vdss]) - four_ut
+let sat_m5 = @n.xdut.xm5a.nsg13_lv_nmos[vds] - @n.xdut.xm5a.nsg13_lv_nmos[vdss] - four_ut
+echo "sat_margin_m1 = $&sat_m1"
+echo "sat_margin_m2 = $&sat_m2"
+echo "sat_margin_m3 = $&sat_m3"
+echo "sat_margin_m4 = $&sat_m4"
+echo "sat_margin_m5 = $&sat_m5"
 .endc
 
 .end

@@ -14,11 +14,12 @@ XM3 d1  d1  vdd vdd sg13_lv_pmos w=60u l=1u ng=6   $ 60 um2 mismatch floor, shor
 XM4 out d1  vdd vdd sg13_lv_pmos w=60u l=1u ng=6   $ and weak for fm above 8 MHz
 
 * tail behind its switch
-* The 12 um tail is two 6 um devices in series on one gate, inside the
-* kit's valid length.
-XM6  cs  en  t   vss sg13_lv_nmos w=1u  l=0.5u     $ copied 1:1 by the line diode
-XM5A t   vbn t5  vss sg13_lv_nmos w=3u  l=6u       $ upper half of the 3/12 tail
-XM5B t5  vbn vss vss sg13_lv_nmos w=3u  l=6u       $ lower half, copied 1:1 by the line diode
+* The tail is a stack of two 4 um halves on one gate, inside the kit's valid
+* length. W/L of 1.25 keeps VDSAT low enough for 4 U_T of margin on the
+* upper half at ff, 105 C, where a 3/12 um tail had none.
+XM6  cs  en  t   vss sg13_lv_nmos w=1u  l=0.5u        $ copied 1:1 by the line diode
+XM5A t   vbn t5  vss sg13_lv_nmos w=10u l=4u ng=2     $ 80 um2 for the tail match
+XM5B t5  vbn vss vss sg13_lv_nmos w=10u l=4u ng=2     $ copied 1:1 by the line diode
 
 * wire loads
 XCW1 d1 vss cparasitic c=5f
