@@ -30,12 +30,14 @@ cal:
 
 # block benches, whose margins no row judges, at the three corners
 # They read operating points by device name, so they run on the schematics.
+BLOCK_RUNS := $(foreach corner,tt slow fast,$(addsuffix -$(corner),$(addprefix block-,$(BLOCKS))))
+
 blocks:
-	@for corner in tt slow fast; do \
-		for bench in $(BLOCKS); do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; \
-		done; \
-	done
+	@$(MAKE) --no-print-directory -j4 $(BLOCK_RUNS)
+
+block-%:
+	@signoff sim $(CONFIG) $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
+		--corner $(lastword $(subst -, ,$*)) --schematic --out build/blocks/$*
 
 # shortest bench of each block and the whole circuit at the crossings
 # Outside CI. Each corner writes build/crossings/CORNER.log; run with -j.
