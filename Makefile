@@ -10,7 +10,7 @@ BENCH   ?= whole frozen noise thd ac startup sar_tb $(BLOCKS)
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks clean
+.PHONY: size sim cal test pytest signoff blocks clean layout rules
 
 # sweeps, fits and the geometric program
 size:
@@ -33,6 +33,17 @@ blocks:
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 		done; \
 	done
+
+# drawn core, its picture, and gm_cell without estimated wire loads for LVS
+layout:
+	mkdir -p build/gds build/lvs
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad.py \
+		-rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+	sed '/cparasitic/d' cells/gm_cell.spice > build/lvs/gm_cell.spice
+
+# the project's own LU.b and wide-metal spacing check on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/biquad.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
