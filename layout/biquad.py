@@ -38,6 +38,9 @@ ROW_GAP       = 5.3    # between capacitor rows, holds one top-plate channel
 COLUMN_GAP    = 1.7    # between capacitor columns, top plates may reach the MIM edge
 BUS_WIDTH     = 2.0    # TopMetal1 channels, buses and tabs
 
+if MIRROR_SPLIT % 4 or PAIR_SPLIT != 2:
+    sys.exit("the mirror is drawn in groups of A B B A drains, and the pair as A B B A fingers")
+
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
@@ -243,7 +246,7 @@ def gm_cell(x0):
     box("Metal1", first, bar_y - 0.17, last, bar_y + 0.17)
     side_a_y = MIRROR_Y + 0.3 * MIRROR_FW
     side_b_y = MIRROR_Y + 0.7 * MIRROR_FW
-    pattern = "ABBAABBA" * (MIRROR_SPLIT // 8)
+    pattern = "ABBA" * (MIRROR_SPLIT // 4)
     drains = list(range(2, mirror_fingers - 1, 2))
     for side, index in zip(pattern, drains):
         via(1, strips[index], side_a_y if side == "A" else side_b_y)
