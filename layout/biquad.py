@@ -4,7 +4,6 @@
 # Run by make layout, with KLAYOUT_PATH set to the kit's klayout folder. It
 # also writes doc/biquad_layout.png, a generated picture that is committed.
 
-import math
 import os
 import sys
 
@@ -118,22 +117,21 @@ def strip_x(pitch, index):
 # ----------------------------------------------------------------------------
 # Rows from the bottom: substrate tie, tail and switch, pair with dummies,
 # mirror in its well. Returns the points that the top level wires to.
-TIE_H    = 0.8
-TAIL_Y   = 2.5
-PAIR_Y   = TAIL_Y + TAIL_W + 2.8
-PAIR_FW  = PAIR_W / PAIR_SPLIT
-MIRROR_FW = MIRROR_W / MIRROR_SPLIT
-MIRROR_Y = PAIR_Y + PAIR_FW + 3.7
-TOP_TIE_Y = MIRROR_Y + MIRROR_FW + 2.5
+TIE_H          = 0.8
+TAIL_Y         = 2.5
+PAIR_FW        = PAIR_W / PAIR_SPLIT
+MIRROR_FW      = MIRROR_W / MIRROR_SPLIT
+PAIR_Y         = TAIL_Y + TAIL_W + 2.8
+MIRROR_Y       = PAIR_Y + PAIR_FW + 3.7
+TOP_TIE_Y      = MIRROR_Y + MIRROR_FW + 2.5
 
-pair_pitch = PAIR_L + 0.38
-dummy_width = PAIR_L + 0.68
-PAIR_X = dummy_width + 0.5
-pair_width = 2 * PAIR_SPLIT * pair_pitch + 0.3
-mirror_pitch = MIRROR_L + 0.38
+pair_pitch     = PAIR_L + 0.38
+pair_width     = 2 * PAIR_SPLIT * pair_pitch + 0.3
+mirror_pitch   = MIRROR_L + 0.38
 mirror_fingers = 2 * MIRROR_SPLIT + 2
-mirror_width = mirror_fingers * mirror_pitch + 0.3
-CELL_W = 2 * PAIR_X + pair_width
+mirror_width   = mirror_fingers * mirror_pitch + 0.3
+PAIR_X         = PAIR_L + 0.68 + 0.5
+CELL_W         = 2 * PAIR_X + pair_width
 
 
 def gm_cell(x0):

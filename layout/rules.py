@@ -29,7 +29,7 @@ WIDE_RULES = [
     ("TopMetal2", 5.0,  50.0, 5.00),
 ]
 
-NEEDED = ["Activ", "pSD", "NWell", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
+NEEDED = ["Activ", "pSD", "NWell", "Cont", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
 CIRCLE_POINTS = 64
 
 
@@ -112,7 +112,7 @@ def latchup(layout, top, layers):
     implant = region(layout, top, layers["pSD"])
     well = region(layout, top, layers["NWell"])
     n_plus = active - implant - well
-    ties = (active & implant) - well
+    ties = ((active & implant) - well).interacting(region(layout, top, layers["Cont"]))
     if n_plus.is_empty():
         return []
     reach = int(round(TIE_REACH / layout.dbu))

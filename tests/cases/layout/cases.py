@@ -6,7 +6,7 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 # Cases: shapes (layer, x1, y1, x2, y2) in um, and the violations expected
 # ----------------------------------------------------------------------------
-TIE = [("Activ", 0, 0, 1, 1), ("pSD", -0.1, -0.1, 1.1, 1.1)]
+TIE = [("Activ", 0, 0, 1, 1), ("pSD", -0.1, -0.1, 1.1, 1.1), ("Cont", 0.42, 0.42, 0.58, 0.58)]
 
 
 def beside(layer, width, space, run, other_width=0.2, wide_left=True):
@@ -27,6 +27,7 @@ CASES = {
     "lu_in_well":       (TIE + [("Activ", 30, 0, 31, 1), ("NWell", 29, -1, 32, 2)], 0),
     "lu_p_plus_far":    (TIE + [("Activ", 30, 0, 31, 1), ("pSD", 29.9, -0.1, 31.1, 1.1)], 0),
     "lu_no_tie":        ([("Activ", 0, 0, 1, 1)], 1),
+    "lu_tie_no_contact": (TIE[:2] + [("Activ", 2, 0, 3, 1)], 1),
 
     # Metal1, wider than 0.3 um over a run above 1 um: 0.22 um
     "m1_inside":        (beside("Metal1", 0.31, 0.22, 2.0), 0),
