@@ -21,11 +21,11 @@ SWITCH_L    = 0.5
 TAIL_W      = 3.0      # XM5A, XM5B, in series on one gate
 TAIL_L      = 6.0
 
-CAP_SIDE    = 10.12    # one cap_cmim unit, square
-C1_UNITS    = 38
-C2_UNITS    = 17
+CAP_SIDE    = 11.21    # one cap_cmim unit, square
+C1_UNITS    = 31
+C2_UNITS    = 14
 CAP_ROWS    = 5        # active array, without the dummy ring
-CAP_COLUMNS = 11
+CAP_COLUMNS = 9
 
 # ----------------------------------------------------------------------------
 # Drawing choices
@@ -346,8 +346,14 @@ def assign():
 
 
 unit_nets = assign()
-metal5 = (array_x - 3.0, array_y - 3.0, array_x + array_w + 3.0, array_y + array_h + 3.0)
-box("Metal5", *metal5)
+# Bottom plates join along each row and down both sides. The row gaps are
+# left open, so that the top-plate channels do not run over vss.
+left, right = array_x - 3.0, array_x + array_w + 3.0
+for row in range(rows):
+    uy = array_y + row * pitch_y
+    box("Metal5", left, uy - (3.0 if row == 0 else 0.6), right, uy + CAP_SIDE + (3.0 if row == rows - 1 else 0.6))
+box("Metal5", left, array_y, array_x - 0.6, array_y + array_h)
+box("Metal5", array_x + array_w + 0.6, array_y, right, array_y + array_h)
 half = BUS_WIDTH / 2
 m_bus_x = array_x - 4.5 - half
 x_bus_x = array_x + array_w + 4.5 + half
