@@ -12,7 +12,7 @@ SHORTEST  := $(BLOCKS) startup bias_loop
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks crossings clean
+.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules
 
 # sweeps, fits and the geometric program
 size:
@@ -56,13 +56,24 @@ crossing-%:
 		|| echo "whole $*: FAILED" >> build/crossings/$*.log
 	@grep -h "^[a-z_]* $*:" build/crossings/$*.log
 
+# drawn core and its picture
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad.py \
+		-rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+
+# the project's own LU.b and wide-metal spacing check on the drawn core
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/biquad.gds
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/biquad.toml
 
-test: pytest signoff blocks
+test: pytest rules signoff blocks
 
 clean:
 	rm -rf build

@@ -12,8 +12,8 @@ vss   vss  0  0
 * tail bias, ideal current into a copy of the tail stack
 ib    vdf  vbn  2u
 xsw   vbn  vdf  tb   vss  sg13_lv_nmos w=1u l=0.5u
-xtlA  tb   vbn  tb_s vss  sg13_lv_nmos w=10u l=4u ng=2
-xtlB  tb_s vbn  vss  vss  sg13_lv_nmos w=10u l=4u ng=2
+xtlA  tb   vbn  tb_s vss  sg13_lv_nmos w=10u l=4u
+xtlB  tb_s vbn  vss  vss  sg13_lv_nmos w=10u l=4u
 
 * differential input through the source impedance
 vip   sp   0  {vcm}  ac 0.5
