@@ -7,8 +7,12 @@
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 * PMOS mirror
-XP1  d1  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ large area for 1/f on vbs
-XP2  vp  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ diode, twin of P1
+* Devices longer than 10 um are series stacks of equal segments on one
+* gate, which keeps every segment inside the model's valid range.
+XP1_1  d1    vp  p1_1  vdd sg13_lv_pmos w=4.8u  l=9u   ng=8     $ large area for 1/f on vbs
+XP1_2  p1_1  vp  vdd   vdd sg13_lv_pmos w=4.8u  l=9u   ng=8
+XP2_1  vp    vp  p2_1  vdd sg13_lv_pmos w=4.8u  l=9u   ng=8     $ diode, twin of P1
+XP2_2  p2_1  vp  vdd   vdd sg13_lv_pmos w=4.8u  l=9u   ng=8
 
 * K = 8 pair
 * M2 is split in two twins that share R1, so R1 carries 2 I. M2B sends its
@@ -19,9 +23,21 @@ XP2  vp  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ diode, twin of P1
 * 1/R1 over -40 to 105 C. At the pair's own density the core current still
 * outran the fall of the pair's gm/ID, and the pair gm fell about 6 % over
 * that range.
-XM1  d1  g   vss vss sg13_lv_nmos w=0.5u  l=50u ng=1   $ W/L 0.01, gm/ID near 6
-XM2  vp  g   s2  vss sg13_lv_nmos w=4u    l=50u ng=8   $ eight M1 fingers, K = 8
-XM2B vq  g   s2  vss sg13_lv_nmos w=4u    l=50u ng=8   $ twin of M2
+XM1_1  d1    g   m1_1  vss sg13_lv_nmos w=0.5u  l=10u           $ W/L 0.01, gm/ID near 6
+XM1_2  m1_1  g   m1_2  vss sg13_lv_nmos w=0.5u  l=10u
+XM1_3  m1_2  g   m1_3  vss sg13_lv_nmos w=0.5u  l=10u
+XM1_4  m1_3  g   m1_4  vss sg13_lv_nmos w=0.5u  l=10u
+XM1_5  m1_4  g   vss   vss sg13_lv_nmos w=0.5u  l=10u
+XM2_1  vp    g   m2_1  vss sg13_lv_nmos w=4u    l=10u  ng=8     $ eight M1 fingers, K = 8
+XM2_2  m2_1  g   m2_2  vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2_3  m2_2  g   m2_3  vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2_4  m2_3  g   m2_4  vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2_5  m2_4  g   s2    vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_1 vq    g   m2b_1 vss sg13_lv_nmos w=4u    l=10u  ng=8     $ twin of M2
+XM2B_2 m2b_1 g   m2b_2 vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_3 m2b_2 g   m2b_3 vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_4 m2b_3 g   m2b_4 vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_5 m2b_4 g   s2    vss sg13_lv_nmos w=4u    l=10u  ng=8
 XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near code 14
 
 * M1 gate follower
@@ -35,9 +51,14 @@ XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near 
 * because d1 drops M1 out of saturation and M4 alone slews g back.
 XM3  vdd d1  g   vss sg13_lv_nmos w=2u    l=1u         $ small VGS, P1 margin at slow
 XCC  d1  vss cap_cmim w=10u l=10u                      $ 150 fF, dominant pole of the loop
-XPF  vf  vp  vdd vdd sg13_lv_pmos w=1.2u  l=18u ng=2   $ I / 4
-XM11 vf  vf  vss vss sg13_lv_nmos w=0.15u l=30u        $ diode, VGS >= 0.18 V at ff
-XM4  g   vf  vss vss sg13_lv_nmos w=0.3u  l=30u        $ sink, sets the loop speed
+XPF_1  vf    vp  pf_1  vdd sg13_lv_pmos w=1.2u  l=9u   ng=2     $ I / 4
+XPF_2  pf_1  vp  vdd   vdd sg13_lv_pmos w=1.2u  l=9u   ng=2
+XM11_1 vf    vf  m11_1 vss sg13_lv_nmos w=0.15u l=10u           $ diode, VGS >= 0.18 V at ff
+XM11_2 m11_1 vf  m11_2 vss sg13_lv_nmos w=0.15u l=10u
+XM11_3 m11_2 vf  vss   vss sg13_lv_nmos w=0.15u l=10u
+XM4_1  g     vf  m4_1  vss sg13_lv_nmos w=0.3u  l=10u           $ sink, sets the loop speed
+XM4_2  m4_1  vf  m4_2  vss sg13_lv_nmos w=0.3u  l=10u
+XM4_3  m4_2  vf  vss   vss sg13_lv_nmos w=0.3u  l=10u
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -105,7 +126,8 @@ XM8B t_s vbn vss vss sg13_lv_nmos w=3u l=6u
 * The 8u wide follower sink carries about 12 times the current of this 1u
 * diode at equal VDS (narrow-width shift), not 8 times, so the diode runs at
 * about 0.21 uA for a 2.7 uA sink, which keeps the follower pole above 6 MHz.
-XPS  vsr vp  vdd vdd sg13_lv_pmos w=5.4u  l=18u ng=9   $ 1.125 I, sink near 2.9 uA
+XPS_1  vsr   vp  ps_1  vdd sg13_lv_pmos w=5.4u  l=9u   ng=9     $ 1.125 I, sink near 2.9 uA
+XPS_2  ps_1  vp  vdd   vdd sg13_lv_pmos w=5.4u  l=9u   ng=9
 XM9  vsr vsr vss vss sg13_lv_nmos w=1u    l=8u         $ diode for the 8u/8u sink
 XRF  vsr vbs vss rppd w=0.5u l=200u b=38               $ 4 Mohm, pole near 1.6 kHz
 XCF  vbs vss cap_cmim w=129u l=129u                    $ 25 pF, kT/C under 16 uV
