@@ -68,9 +68,31 @@ let outside = abs(i(vls) - isink) gt (0.02 * isink)
 let t_vbs_us = vecmax(outside * time) * 1e6
 let isink_ua = isink * 1e6
 
+* core nodes at the start-up's release
+* Release is taken where x falls through a tenth of the supply, below which
+* M6 no longer pulls vp at any corner. g and d1 are given as offsets from
+* their final values.
+meas tran vdd_final avg v(vdd) from=290u to=300u
+let x_release = 0.1 * vdd_final
+meas tran t_release when v(xdut.x)=x_release fall=1
+meas tran vg_release find v(xdut.g) at=t_release
+meas tran vd1_release find v(xdut.d1) at=t_release
+meas tran vg_final avg v(xdut.g) from=290u to=300u
+meas tran vd1_final avg v(xdut.d1) from=290u to=300u
+let t_release_us = t_release * 1e6
+let g_release_v = vg_release
+let d1_release_v = vd1_release
+let g_over_mv = (vg_release - vg_final) * 1000
+let d1_over_mv = (vd1_release - vd1_final) * 1000
+
 echo "t_bias_us = $&t_bias_us"
 echo "iline_ua = $&iline_ua"
 echo "t_vbs_us = $&t_vbs_us"
 echo "isink_end_ua = $&isink_ua"
+echo "t_release_us = $&t_release_us"
+echo "g_release_v = $&g_release_v"
+echo "d1_release_v = $&d1_release_v"
+echo "g_over_mv = $&g_over_mv"
+echo "d1_over_mv = $&d1_over_mv"
 .endc
 .end

@@ -48,9 +48,11 @@ XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near 
 * follower is short and wide to leave P1 its VDS at 1.08 V.
 * CC holds the loop's dominant pole at d1. Without it the core falls into a
 * relaxation oscillation of about 10 us once M1 runs in strong inversion,
-* because d1 drops M1 out of saturation and M4 alone slews g back.
+* because d1 drops M1 out of saturation and M4 alone slews g back. g itself
+* is a pole near 0.4 MHz (M3's source conductance against 425 um2 of gates),
+* so CC puts the crossover at 0.2 to 0.3 MHz, well below it.
 XM3  vdd d1  g   vss sg13_lv_nmos w=2u    l=1u         $ small VGS, P1 margin at slow
-XCC  d1  vss cap_cmim w=10u l=10u                      $ 150 fF, dominant pole of the loop
+XCC  d1  vss cap_cmim w=18.3u l=18.3u                  $ 0.5 pF, phase margin above 70 deg
 XPF_1  vf    vp  pf_1  vdd sg13_lv_pmos w=1.2u  l=9u   ng=2     $ I / 4
 XPF_2  pf_1  vp  vdd   vdd sg13_lv_pmos w=1.2u  l=9u   ng=2
 XM11_1 vf    vf  m11_1 vss sg13_lv_nmos w=0.15u l=10u           $ diode, VGS >= 0.18 V at ff
