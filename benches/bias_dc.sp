@@ -64,6 +64,13 @@ Btemp tk 0 v = temper + 273.15
 .tran 10n 80u
 
 .control
+* model operating point of the DAC units and the line diode through the run
+save all
++ @n.xdut.xub.nsg13_lv_pmos[vds] @n.xdut.xub.nsg13_lv_pmos[vdss]
++ @n.xdut.xu4.nsg13_lv_pmos[vds] @n.xdut.xu4.nsg13_lv_pmos[vdss]
++ @n.xdut.xu0.nsg13_lv_pmos[vds] @n.xdut.xu0.nsg13_lv_pmos[vdss]
++ @n.xdut.xuh.nsg13_lv_pmos[vds] @n.xdut.xuh.nsg13_lv_pmos[vdss]
++ @n.xdut.xm8a.nsg13_lv_nmos[vds] @n.xdut.xm8a.nsg13_lv_nmos[vdss]
 run
 
 * line current per code, taken in one tail copy
@@ -163,6 +170,67 @@ echo "vds_margin_pb = $&vds_margin_pb"
 op
 let vbn_op_v = v(vbn)
 echo "vbn_op_v = $&vbn_op_v"
+let ut = 8.617333e-5 * v(tk)
+
+* saturation margins from the model, VDS - VDSAT - 4 U_T, at code 14
+* Stacks are read on their drain-end segment, which is the one that
+* saturates. psp103 gives both in the device's own polarity.
+let vdsat_margin_m1  = @n.xdut.xm1_1.nsg13_lv_nmos[vds] - @n.xdut.xm1_1.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m2  = @n.xdut.xm2_1.nsg13_lv_nmos[vds] - @n.xdut.xm2_1.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m2b = @n.xdut.xm2b_1.nsg13_lv_nmos[vds] - @n.xdut.xm2b_1.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m3  = @n.xdut.xm3.nsg13_lv_nmos[vds] - @n.xdut.xm3.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m4  = @n.xdut.xm4_1.nsg13_lv_nmos[vds] - @n.xdut.xm4_1.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m11 = @n.xdut.xm11_1.nsg13_lv_nmos[vds] - @n.xdut.xm11_1.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m8  = @n.xdut.xm8a.nsg13_lv_nmos[vds] - @n.xdut.xm8a.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_m9  = @n.xdut.xm9.nsg13_lv_nmos[vds] - @n.xdut.xm9.nsg13_lv_nmos[vdss] - 4 * ut
+let vdsat_margin_p1  = @n.xdut.xp1_1.nsg13_lv_pmos[vds] - @n.xdut.xp1_1.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_p2  = @n.xdut.xp2_1.nsg13_lv_pmos[vds] - @n.xdut.xp2_1.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_pf  = @n.xdut.xpf_1.nsg13_lv_pmos[vds] - @n.xdut.xpf_1.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_ps  = @n.xdut.xps_1.nsg13_lv_pmos[vds] - @n.xdut.xps_1.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_pq  = @n.xdut.xpq.nsg13_lv_pmos[vds] - @n.xdut.xpq.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_ub  = @n.xdut.xub.nsg13_lv_pmos[vds] - @n.xdut.xub.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_u3  = @n.xdut.xu3.nsg13_lv_pmos[vds] - @n.xdut.xu3.nsg13_lv_pmos[vdss] - 4 * ut
+let vdsat_margin_uh  = @n.xdut.xuh.nsg13_lv_pmos[vds] - @n.xdut.xuh.nsg13_lv_pmos[vdss] - 4 * ut
+echo "vdsat_margin_m1 = $&vdsat_margin_m1"
+echo "vdsat_margin_m2 = $&vdsat_margin_m2"
+echo "vdsat_margin_m2b = $&vdsat_margin_m2b"
+echo "vdsat_margin_m3 = $&vdsat_margin_m3"
+echo "vdsat_margin_m4 = $&vdsat_margin_m4"
+echo "vdsat_margin_m11 = $&vdsat_margin_m11"
+echo "vdsat_margin_m8 = $&vdsat_margin_m8"
+echo "vdsat_margin_m9 = $&vdsat_margin_m9"
+echo "vdsat_margin_p1 = $&vdsat_margin_p1"
+echo "vdsat_margin_p2 = $&vdsat_margin_p2"
+echo "vdsat_margin_pf = $&vdsat_margin_pf"
+echo "vdsat_margin_ps = $&vdsat_margin_ps"
+echo "vdsat_margin_pq = $&vdsat_margin_pq"
+echo "vdsat_margin_ub = $&vdsat_margin_ub"
+echo "vdsat_margin_u3 = $&vdsat_margin_u3"
+echo "vdsat_margin_uh = $&vdsat_margin_uh"
+
+* the same at code 31, where vbn is highest
+setplot tran1
+let ut = 8.617333e-5 * v(tk)[0]
+let sat_ub = @n.xdut.xub.nsg13_lv_pmos[vds] - @n.xdut.xub.nsg13_lv_pmos[vdss]
+let sat_u4 = @n.xdut.xu4.nsg13_lv_pmos[vds] - @n.xdut.xu4.nsg13_lv_pmos[vdss]
+let sat_u0 = @n.xdut.xu0.nsg13_lv_pmos[vds] - @n.xdut.xu0.nsg13_lv_pmos[vdss]
+let sat_uh = @n.xdut.xuh.nsg13_lv_pmos[vds] - @n.xdut.xuh.nsg13_lv_pmos[vdss]
+let sat_m8 = @n.xdut.xm8a.nsg13_lv_nmos[vds] - @n.xdut.xm8a.nsg13_lv_nmos[vdss]
+meas tran sat31_ub avg sat_ub from=57u to=59.5u
+meas tran sat31_u4 avg sat_u4 from=57u to=59.5u
+meas tran sat31_u0 avg sat_u0 from=57u to=59.5u
+meas tran sat31_uh avg sat_uh from=57u to=59.5u
+meas tran sat31_m8 avg sat_m8 from=57u to=59.5u
+let vdsat_margin_c31_ub = sat31_ub - 4 * ut
+let vdsat_margin_c31_u4 = sat31_u4 - 4 * ut
+let vdsat_margin_c31_u0 = sat31_u0 - 4 * ut
+let vdsat_margin_c31_uh = sat31_uh - 4 * ut
+let vdsat_margin_c31_m8 = sat31_m8 - 4 * ut
+echo "vdsat_margin_c31_ub = $&vdsat_margin_c31_ub"
+echo "vdsat_margin_c31_u4 = $&vdsat_margin_c31_u4"
+echo "vdsat_margin_c31_u0 = $&vdsat_margin_c31_u0"
+echo "vdsat_margin_c31_uh = $&vdsat_margin_c31_uh"
+echo "vdsat_margin_c31_m8 = $&vdsat_margin_c31_m8"
 noise v(vbs) vnin dec 20 100 1meg
 setplot noise2
 let vbs_noise_uvrms = onoise_total * 1e6
