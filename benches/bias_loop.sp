@@ -169,7 +169,7 @@ XM6  vp  x   vss vss sg13_lv_nmos w=0.15u l=10u        $ pull-down, low leakage
 * The DAC units hang on their own diode vq instead of vp. A code change kicks
 * their gate line by about 18 mV, which vq recovers in 0.3 us while the core
 * loop would take several microseconds.
-XPQ  vq  vq  vdd vdd sg13_lv_pmos w=0.9u  l=4.5u ng=6  $ 3 units, carries I
+XPQ  vq  vq  vdd vdd sg13_lv_pmos w=1.35u l=4.5u ng=9 $ nine fingers, carries I
 
 * bit inverters
 XNV4 trim4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -185,18 +185,22 @@ XPV0 trim0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNVH halfb  half  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* unit sources, one unit is two 0.15u/4.5u fingers (I / 3)
-* The offset is 21 units, so codes 0 to 31 span 21.5 to 52.5 units with the
-* half cell on, a ratio of 2.4. The core holds gm nearly flat over
-* temperature, so slow and fast must be reached at 27 C as well as at their
-* own temperature.
-XUB  nb  vq  vdd vdd sg13_lv_pmos w=6.3u  l=4.5u ng=42 $ 21 units, offset
-XU4  n4  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 16 units
-XU3  n3  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=16 $ 8 units
-XU2  n2  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 4 units
-XU1  n1  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=4  $ 2 units
-XU0  n0  vq  vdd vdd sg13_lv_pmos w=0.3u  l=4.5u ng=2  $ 1 unit
-XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.15u l=4.5u ng=1  $ half unit, VSG 0.40 V at ff
+* unit sources, one unit is four 0.15u/4.5u fingers (4/9 I)
+* The pair runs in moderate inversion, so its gm follows only about the
+* 0.55th to 0.65th power of the trim current. The cutoff at 27 C and at the
+* range ends then needs 17.6 units at fast and -40 C and 38.4 units at slow
+* and 105 C, a ratio of 2.2, where gm itself moves by 1.65. With 12 units of
+* offset, codes 0 to 31 span 12.5 to 43.5 units and those two points land
+* near codes 5 and 26. A smaller offset would spread the range further but
+* the LSB at the lowest landing is already 5.7 % of the current, 1.8 % of
+* the cutoff, so the rounding costs up to 0.9 %.
+XUB  nb  vq  vdd vdd sg13_lv_pmos w=7.2u  l=4.5u ng=48 $ 12 units, offset
+XU4  n4  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=64 $ 16 units
+XU3  n3  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 8 units
+XU2  n2  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=16 $ 4 units
+XU1  n1  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 2 units
+XU0  n0  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=4  $ 1 unit
+XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.3u  l=4.5u ng=2  $ half unit
 
 * series switches, offset switch held on to match
 XSB  vbn vss    nb  vdd sg13_lv_pmos w=0.3u l=0.5u
@@ -210,8 +214,13 @@ XSH  vbn halfb  nh  vdd sg13_lv_pmos w=0.3u l=0.5u
 * ----------------------------------------------------------------------------
 * vbn line diode
 * ----------------------------------------------------------------------------
-XM7  vbn vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
-XM8A t   vbn t_s vss sg13_lv_nmos w=3u l=6u          $ copy of the tail stack
+* RD lowers the diode's drain from vbn to the tails' drain level, the pair's
+* source less the switch drop (0.24 to 0.35 V). The tail stacks sit near the
+* knee there at slow and 105 C, and with the drain at vbn the copy ratio fell
+* 7 % from 27 to 105 C. The drop grows with the line current, as vbn does.
+XRD  vbn vb7 vss rppd w=0.5u l=77u b=1                  $ 80 kohm, 0.17 V at 2.1 uA
+XM7  vb7 vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
+XM8A t   vbn t_s vss sg13_lv_nmos w=3u l=6u            $ copy of the tail stack
 XM8B t_s vbn vss vss sg13_lv_nmos w=3u l=6u
 
 * ----------------------------------------------------------------------------
