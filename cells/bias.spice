@@ -95,13 +95,13 @@ XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * unit sources, one unit is four 0.15u/4.5u fingers (4/9 I)
 * The pair runs in moderate inversion, so its gm follows only about the
-* 0.55th to 0.65th power of the trim current. The cutoff at 27 C and at the
-* range ends then needs 17.6 units at fast and -40 C and 38.4 units at slow
-* and 105 C, a ratio of 2.2, where gm itself moves by 1.65. With 12 units of
-* offset, codes 0 to 31 span 12.5 to 43.5 units and those two points land
-* near codes 5 and 26. A smaller offset would spread the range further but
-* the LSB at the lowest landing is already 5.7 % of the current, 1.8 % of
-* the cutoff, so the rounding costs up to 0.9 %.
+* 0.55th to 0.65th power of the trim current. A 500 kHz cutoff needs about
+* 17 units at fast and 38 units at slow, 1.08 V and 105 C, a current ratio
+* of 2.3 for a gm ratio of 1.65. With 12 units of offset, codes 0 to 31 span
+* 12.5 to 43.5 units, and those two points land near codes 4 and 26. A
+* smaller offset would widen the span, but the LSB at the lowest landing is
+* already 6 % of the current and 3.5 % of the cutoff, so rounding costs up
+* to 1.8 % there and 1.1 % at typical.
 XUB  nb  vq  vdd vdd sg13_lv_pmos w=7.2u  l=4.5u ng=48 $ 12 units, offset
 XU4  n4  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=64 $ 16 units
 XU3  n3  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 8 units
