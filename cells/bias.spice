@@ -9,10 +9,10 @@
 * PMOS mirror
 * Devices longer than 10 um are series stacks of equal segments on one
 * gate, which keeps every segment inside the model's valid range.
-XP1_1  d1    vp  p1_1  vdd sg13_lv_pmos w=4.8u  l=9u   ng=8     $ large area for 1/f on vbs
-XP1_2  p1_1  vp  vdd   vdd sg13_lv_pmos w=4.8u  l=9u   ng=8
-XP2_1  vp    vp  p2_1  vdd sg13_lv_pmos w=4.8u  l=9u   ng=8     $ diode, twin of P1
-XP2_2  p2_1  vp  vdd   vdd sg13_lv_pmos w=4.8u  l=9u   ng=8
+XP1_1  d1    vp  p1_1  vdd sg13_lv_pmos w=9.6u  l=9u   ng=16    $ 1/f on vbs, low VDSAT at 1.08 V
+XP1_2  p1_1  vp  vdd   vdd sg13_lv_pmos w=9.6u  l=9u   ng=16
+XP2_1  vp    vp  p2_1  vdd sg13_lv_pmos w=9.6u  l=9u   ng=16    $ diode, twin of P1
+XP2_2  p2_1  vp  vdd   vdd sg13_lv_pmos w=9.6u  l=9u   ng=16
 
 * K = 8 pair
 * M2 is split in two twins that share R1, so R1 carries 2 I. M2B sends its
@@ -44,17 +44,19 @@ XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near 
 * The follower lifts VDS1 above VGS1. Its sink has its own diode rather than
 * a gate on vsr, because the core current follows VDS1 through M1's output
 * conductance and the vbs filter would drag it for tens of microseconds
-* after power-up. VGS1 lies between 0.47 and 0.61 V over the corners, so the
-* follower is short and wide to leave P1 its VDS at 1.08 V.
+* after power-up. VGS1 lies between 0.47 and 0.64 V over the corners. d1
+* must leave VDSAT + 4 U_T to both P1 and M1, and at 1.08 V and 105 C the
+* two together have only about 0.15 V to spare. M3's width splits it: at
+* 16 um P1 keeps 6 mV beyond 4 U_T at slow and 105 C, and M1 14 mV at fast.
 * CC holds the loop's dominant pole at d1. Without it the core falls into a
 * relaxation oscillation of about 10 us once M1 runs in strong inversion,
 * because d1 drops M1 out of saturation and M4 alone slews g back. g itself
 * is a pole near 0.4 MHz (M3's source conductance against 425 um2 of gates),
 * so CC puts the crossover at 0.2 to 0.3 MHz, well below it.
-XM3  vdd d1  g   vss sg13_lv_nmos w=2u    l=1u         $ small VGS, P1 margin at slow
+XM3  vdd d1  g   vss sg13_lv_nmos w=16u   l=1u  ng=2    $ weak inversion, sets d1 = g + VGS3
 XCC  d1  vss cap_cmim w=18.3u l=18.3u                  $ 0.5 pF, phase margin above 70 deg
-XPF_1  vf    vp  pf_1  vdd sg13_lv_pmos w=1.2u  l=9u   ng=2     $ I / 4
-XPF_2  pf_1  vp  vdd   vdd sg13_lv_pmos w=1.2u  l=9u   ng=2
+XPF_1  vf    vp  pf_1  vdd sg13_lv_pmos w=2.4u  l=9u   ng=4     $ I / 4
+XPF_2  pf_1  vp  vdd   vdd sg13_lv_pmos w=2.4u  l=9u   ng=4
 XM11_1 vf    vf  m11_1 vss sg13_lv_nmos w=0.15u l=10u           $ diode, VGS >= 0.18 V at ff
 XM11_2 m11_1 vf  m11_2 vss sg13_lv_nmos w=0.15u l=10u
 XM11_3 m11_2 vf  vss   vss sg13_lv_nmos w=0.15u l=10u
@@ -77,7 +79,7 @@ XM6  vp  x   vss vss sg13_lv_nmos w=0.15u l=10u        $ pull-down, low leakage
 * The DAC units hang on their own diode vq instead of vp. A code change kicks
 * their gate line by about 18 mV, which vq recovers in 0.3 us while the core
 * loop would take several microseconds.
-XPQ  vq  vq  vdd vdd sg13_lv_pmos w=1.35u l=4.5u ng=9 $ nine fingers, carries I
+XPQ  vq  vq  vdd vdd sg13_lv_pmos w=2.7u  l=4.5u ng=9 $ nine fingers, carries I
 
 * bit inverters
 XNV4 trim4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -93,7 +95,7 @@ XPV0 trim0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNVH halfb  half  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* unit sources, one unit is four 0.15u/4.5u fingers (4/9 I)
+* unit sources, one unit is four 0.3u/4.5u fingers (4/9 I)
 * The pair runs in moderate inversion, so its gm follows only about the
 * 0.55th to 0.65th power of the trim current. A 500 kHz cutoff needs about
 * 17 units at fast and 38 units at slow, 1.08 V and 105 C, a current ratio
@@ -102,13 +104,13 @@ XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 * smaller offset would widen the span, but the LSB at the lowest landing is
 * already 6 % of the current and 3.5 % of the cutoff, so rounding costs up
 * to 1.8 % there and 1.1 % at typical.
-XUB  nb  vq  vdd vdd sg13_lv_pmos w=7.2u  l=4.5u ng=48 $ 12 units, offset
-XU4  n4  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=64 $ 16 units
-XU3  n3  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 8 units
-XU2  n2  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=16 $ 4 units
-XU1  n1  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 2 units
-XU0  n0  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=4  $ 1 unit
-XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.3u  l=4.5u ng=2  $ half unit
+XUB  nb  vq  vdd vdd sg13_lv_pmos w=14.4u l=4.5u ng=48 $ 12 units, offset
+XU4  n4  vq  vdd vdd sg13_lv_pmos w=19.2u l=4.5u ng=64 $ 16 units
+XU3  n3  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=32 $ 8 units
+XU2  n2  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=16 $ 4 units
+XU1  n1  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=8  $ 2 units
+XU0  n0  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=4  $ 1 unit
+XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=2  $ half unit
 
 * series switches, offset switch held on to match
 XSB  vbn vss    nb  vdd sg13_lv_pmos w=0.3u l=0.5u
@@ -137,8 +139,8 @@ XM8B t_s vbn vss vss sg13_lv_nmos w=3u l=6u
 * The 8u wide follower sink carries about 12 times the current of this 1u
 * diode at equal VDS (narrow-width shift), not 8 times, so the diode runs at
 * about 0.21 uA for a 2.7 uA sink, which keeps the follower pole above 6 MHz.
-XPS_1  vsr   vp  ps_1  vdd sg13_lv_pmos w=5.4u  l=9u   ng=9     $ 1.125 I, sink near 2.9 uA
-XPS_2  ps_1  vp  vdd   vdd sg13_lv_pmos w=5.4u  l=9u   ng=9
+XPS_1  vsr   vp  ps_1  vdd sg13_lv_pmos w=10.8u l=9u   ng=18    $ 1.125 I, sink near 2.7 uA
+XPS_2  ps_1  vp  vdd   vdd sg13_lv_pmos w=10.8u l=9u   ng=18
 XM9  vsr vsr vss vss sg13_lv_nmos w=1u    l=8u         $ diode for the 8u/8u sink
 XRF  vsr vbs vss rppd w=0.5u l=200u b=38               $ 4 Mohm, pole near 1.6 kHz
 XCF  vbs vss cap_cmim w=129u l=129u                    $ 25 pF, kT/C under 16 uV
