@@ -14,8 +14,8 @@ vss   vss  0  0
 * tail bias, 2.2 uA into a copy of the line diode stack
 ib    vdf  vbn  2.2u
 xsw   vbn  vdf  tb   vss  sg13_lv_nmos w=1u l=0.5u
-xtlA  tb   vbn  tb_s vss  sg13_lv_nmos w=3u l=6u
-xtlB  tb_s vbn  vss  vss  sg13_lv_nmos w=3u l=6u
+xtlA  tb   vbn  tb_s vss  sg13_lv_nmos w=10u l=4u
+xtlB  tb_s vbn  vss  vss  sg13_lv_nmos w=10u l=4u
 
 * follower sink bias, 0.21 uA into its line diode
 ibs   vdf  vbs  0.21u
