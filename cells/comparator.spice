@@ -23,8 +23,8 @@ XM0 tail clk mid vss sg13_lv_nmos w=0.3u l=4u        $ about 1 uA, pair in weak 
 XM12 mid clk vss vss sg13_lv_nmos w=0.3u l=4u       $ stacked against leakage
 
 * input pair
-XM1 dn inp tail vss sg13_lv_nmos w=48u l=2u ng=4     $ 96 um2, 0.56 mV sigma
-XM2 dp inn tail vss sg13_lv_nmos w=48u l=2u ng=4
+XM1 dn inp tail vss sg13_lv_nmos w=48u l=2u ng=6     $ 96 um2, 0.56 mV sigma, 8 um fingers
+XM2 dp inn tail vss sg13_lv_nmos w=48u l=2u ng=6
 
 * cross-coupled pair
 XM3 sn sp dn  vss sg13_lv_nmos w=8u l=4u             $ 32 um2, divided by the pre-gain
