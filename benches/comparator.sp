@@ -5,8 +5,11 @@ comparator bench
 
 * KLU, because Sparse 1.3 refactors on every iteration at ff, 105 C.
 .options method=gear reltol=1e-4 klu
-.param cmlo = 0.72
-.param cmhi = 0.86
+
+* At balance CA and CB both end near 561 of the divider's 720 units, 0.68 to
+* 0.72 V over the vref corners, where the comparator decides.
+.param cmlo = 0.68
+.param cmhi = 0.72
 
 * ----------------------------------------------------------------------------
 * Supplies and clock
@@ -68,9 +71,13 @@ XLNL outnl 0 cparasitic c=10f
 XLPH outph 0 cparasitic c=10f
 XLNH outnh 0 cparasitic c=10f
 
+* four thermal voltages at the run temperature
+But  fourut 0 v = 4*8.617333e-5*(temper+273.15)
+
 .control
-save v(clk) v(vdd) v(inpl) v(innl) v(inph) v(innh) v(outpl) v(outnl) v(outph) v(outnh)
+save v(clk) v(vdd) v(fourut) v(inpl) v(innl) v(inph) v(innh) v(outpl) v(outnl) v(outph) v(outnh)
 + i(vddl) i(vddh) v(xcmpl.sn) v(xcmpl.sp) v(xcmph.sn) v(xcmph.sp)
++ @n.xcmpl.xm0.nsg13_lv_nmos[vds] @n.xcmpl.xm0.nsg13_lv_nmos[vdss] @n.xcmpl.xm1.nsg13_lv_nmos[vds] @n.xcmpl.xm1.nsg13_lv_nmos[vdss] @n.xcmpl.xm2.nsg13_lv_nmos[vds] @n.xcmpl.xm2.nsg13_lv_nmos[vdss] @n.xcmph.xm0.nsg13_lv_nmos[vds] @n.xcmph.xm0.nsg13_lv_nmos[vdss] @n.xcmph.xm1.nsg13_lv_nmos[vds] @n.xcmph.xm1.nsg13_lv_nmos[vdss] @n.xcmph.xm2.nsg13_lv_nmos[vds] @n.xcmph.xm2.nsg13_lv_nmos[vdss]
 tran 1n 48.2u 0 5n
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
@@ -106,6 +113,22 @@ foreach side l h
   meas tran c0 find v(inp$side) at=5.998u
   meas tran cmin min v(inp$side) from=6u to=6.5u
 
+
+  * saturation margins from the model's own VDSAT, 20 ns into the
+  * evaluation at 1 mV, while the pair still integrates onto dn and dp.
+  * The tail is a switch and is printed only.
+  let t_eval = c9 + 20n
+  set teval = "$&t_eval"
+  let sat = @n.xcmp{$side}.xm0.nsg13_lv_nmos[vds] - @n.xcmp{$side}.xm0.nsg13_lv_nmos[vdss]
+  meas tran sat_xm0 find sat at=$teval
+  let sat = @n.xcmp{$side}.xm1.nsg13_lv_nmos[vds] - @n.xcmp{$side}.xm1.nsg13_lv_nmos[vdss]
+  meas tran sat_xm1 find sat at=$teval
+  let sat = @n.xcmp{$side}.xm2.nsg13_lv_nmos[vds] - @n.xcmp{$side}.xm2.nsg13_lv_nmos[vdss]
+  meas tran sat_xm2 find sat at=$teval
+  let vdsat_{$side} = min(sat_xm1, sat_xm2)
+  let vdsat_tail_{$side} = sat_xm0
+  let vdsat_pair_{$side} = min(sat_xm1, sat_xm2)
+
   * static current with clk low
   meas tran ist avg i(vdd$side) from=7.9u to=7.99u
 
@@ -132,26 +155,33 @@ let delay_ns = max(delay_ns_l, delay_ns_h)
 let delay_fine_ns = max(delay_fine_ns_l, delay_fine_ns_h)
 let kick_mv = max(kick_mv_l, kick_mv_h)
 let istatic_na = max(istatic_na_l, istatic_na_h)
+meas tran ut4 find v(fourut) at=6u
+let vdsat_worst_over_4ut = min(vdsat_l, vdsat_h) - ut4
 
-echo "offset_mv_072 = $&offset_mv_l"
-echo "offset_mv_086 = $&offset_mv_h"
-echo "delay_ns_072 = $&delay_ns_l"
-echo "delay_ns_086 = $&delay_ns_h"
-echo "delay_fine_ns_072 = $&delay_fine_ns_l"
-echo "delay_fine_ns_086 = $&delay_fine_ns_h"
-echo "kick_mv_072 = $&kick_mv_l"
-echo "kick_mv_086 = $&kick_mv_h"
-echo "kick_peak_mv_072 = $&kick_peak_mv_l"
-echo "kick_peak_mv_086 = $&kick_peak_mv_h"
-echo "kick_cm_mv_072 = $&kick_cm_mv_l"
-echo "kick_cm_mv_086 = $&kick_cm_mv_h"
-echo "istatic_na_072 = $&istatic_na_l"
-echo "istatic_na_086 = $&istatic_na_h"
+echo "offset_mv_068 = $&offset_mv_l"
+echo "offset_mv_072 = $&offset_mv_h"
+echo "delay_ns_068 = $&delay_ns_l"
+echo "delay_ns_072 = $&delay_ns_h"
+echo "delay_fine_ns_068 = $&delay_fine_ns_l"
+echo "delay_fine_ns_072 = $&delay_fine_ns_h"
+echo "kick_mv_068 = $&kick_mv_l"
+echo "kick_mv_072 = $&kick_mv_h"
+echo "kick_peak_mv_068 = $&kick_peak_mv_l"
+echo "kick_peak_mv_072 = $&kick_peak_mv_h"
+echo "kick_cm_mv_068 = $&kick_cm_mv_l"
+echo "kick_cm_mv_072 = $&kick_cm_mv_h"
+echo "istatic_na_068 = $&istatic_na_l"
+echo "istatic_na_072 = $&istatic_na_h"
 echo "offset_mv = $&offset_mv"
 echo "delay_ns = $&delay_ns"
 echo "delay_fine_ns = $&delay_fine_ns"
 echo "kick_mv = $&kick_mv"
 echo "istatic_na = $&istatic_na"
+echo "vdsat_margin_pair_068 = $&vdsat_pair_l"
+echo "vdsat_margin_pair_072 = $&vdsat_pair_h"
+echo "vdsat_margin_tail_068 = $&vdsat_tail_l"
+echo "vdsat_margin_tail_072 = $&vdsat_tail_h"
+echo "vdsat_worst_over_4ut = $&vdsat_worst_over_4ut"
 set offset_l = "$&offset_mv_l"
 set offset_h = "$&offset_mv_h"
 
@@ -204,8 +234,8 @@ let offset_sigma_mv_l = sqrt($var_l)
 let offset_sigma_mv_h = sqrt($var_h)
 let offset_sigma_mv = max(offset_sigma_mv_l, offset_sigma_mv_h)
 
-echo "offset_sigma_mv_072 = $&offset_sigma_mv_l"
-echo "offset_sigma_mv_086 = $&offset_sigma_mv_h"
+echo "offset_sigma_mv_068 = $&offset_sigma_mv_l"
+echo "offset_sigma_mv_072 = $&offset_sigma_mv_h"
 echo "offset_sigma_mv = $&offset_sigma_mv"
 .endc
 

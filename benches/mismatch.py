@@ -18,10 +18,17 @@ COARSE_CLOCKS = 12
 FINE_SPAN_V = 0.4e-3
 FINE_CLOCKS = 16
 
-# Divider tap positions in units of 720, as drawn in the replica
-TAP_RLO, TAP_RHI = 576, 690
+# Divider taps in units of the 720-unit string, and the step that CI gives
+# CA in the same units (replica bench, step_mv). The threshold is the sum.
+TAP_RLO = 576
+TAP_RMID = 612
+STEP_UNITS = 66.1
+THRESHOLD_UNITS = TAP_RMID - TAP_RLO + STEP_UNITS
 
-GM_VALUES = ["gm1", "i_a", "i_b", "v_rlo", "v_rhi", "v_p", "v_n"]
+# At balance CA and CB both end here, where the comparator decides.
+DECISION_UNITS = TAP_RMID - THRESHOLD_UNITS / 2
+
+GM_VALUES = ["gm1", "i_a", "i_b", "v_rlo", "v_rmid", "v_top", "v_p", "v_n"]
 
 # An operating point that fails every stepping method is replaced by a
 # transient one without an error, so these notes void the run.
@@ -98,14 +105,17 @@ def gm_deck(corner, header_path, step=True):
         ".control",
         "op",
         "let v_rlo = v(xrep.rlo)",
-        "let v_rhi = v(xrep.rhi)",
+        "let v_rmid = v(xrep.rmid)",
+        "let v_top = v(xrep.top)",
         "let v_p = v(xrep.vp)",
         "let v_n = v(xrep.vn)",
         "let vm = v(xbq.m)",
-        "let v_a = v_rlo + (v_rhi - v_rlo)/4",
-        "let v_b = v_rhi - (v_rhi - v_rlo)/4",
+        f"let threshold = v_rmid - v_rlo + v_top*{STEP_UNITS / 720:.6g}",
+        "let v_a = v_rlo + threshold/4",
+        "let v_b = v_rmid - threshold/4",
         "set v_rlo = \"$&v_rlo\"",
-        "set v_rhi = \"$&v_rhi\"",
+        "set v_rmid = \"$&v_rmid\"",
+        "set v_top = \"$&v_top\"",
         "set v_p = \"$&v_p\"",
         "set v_n = \"$&v_n\"",
         "set v_a = \"$&v_a\"",
@@ -155,7 +165,8 @@ def gm_deck(corner, header_path, step=True):
         "echo \"i_a = $i_a\"",
         "echo \"i_b = $i_b\"",
         "echo \"v_rlo = $v_rlo\"",
-        "echo \"v_rhi = $v_rhi\"",
+        "echo \"v_rmid = $v_rmid\"",
+        "echo \"v_top = $v_top\"",
         "echo \"v_p = $v_p\"",
         "echo \"v_n = $v_n\"",
         ".endc",
@@ -186,7 +197,7 @@ def gm_figures(values):
     """gm1, the replica cell's large-signal gm over its two halves, the
     divider ratio and the gm step of one code."""
     vs = values["v_p"] - values["v_n"]
-    vth = values["v_rhi"] - values["v_rlo"]
+    vth = values["v_rmid"] - values["v_rlo"] + values["v_top"] * STEP_UNITS / 720
     if vs <= 0 or vth <= 0:
         raise measure.MeasureError(f"divider taps out of order (Vs {vs:g} V, Vth {vth:g} V)")
     gm_replica = (values["i_a"] - values["i_b"]) / (2 * vs)
@@ -355,7 +366,7 @@ def run():
         text = run_checked(corner, gm_deck(corner, path, step), f"gm_{name}")
         figures[name] = gm_figures(read_values(text, GM_VALUES + ["gm1_step"] * step))
 
-    centre = corner.vref * (TAP_RLO + TAP_RHI) / 2 / 720
+    centre = corner.vref * DECISION_UNITS / 720
     offset = comparator_offset(corner, corner.header, centre)
     parts = cutoff_error(figures["sample"], figures["nominal"], offset)
 

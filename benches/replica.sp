@@ -4,8 +4,11 @@ replica bench
 * ----------------------------------------------------------------------------
 
 * KLU, because Sparse 1.3 refactors on every iteration at ff, 105 C and
-* runs about 80 times slower there.
-.options method=gear reltol=1e-4 klu
+* runs about 80 times slower there. rshunt puts 1 pA/V on every node: without
+* it the operating point of the CB state failed on the divider's inner nodes,
+* ngspice fell back to a transient one with both output switches partly on,
+* and CB read as CA and CB together.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -73,7 +76,7 @@ Vprbb prbb 0 {vref*629/720}
 * the divider's unit counts.
 Vgp  gmp 0 dc {vref*560/720} ac 0.5
 Vgn  gmn 0 dc {vref*560/720} ac 0.5 180
-Vgo  gmo 0 dc {vref*629/720}
+Vgo  gmo 0 dc {vref*594/720}
 XGMC gmp gmn gmo vbn vddg vddg 0 gm_cell
 
 * four thermal voltages at the run temperature
@@ -82,7 +85,7 @@ But  fourut 0 v = 4*8.617333e-5*(temper+273.15)
 .control
 save v(out_a) v(out_b) v(fourut) i(vdd) i(vref) v(vdd)
 + v(xrep.out) v(xrep.xgm.cs) v(xrep.xgm.d1) v(xrep.xgm.t) v(outp)
-+ i(vgo) v(xrep.rhi) v(xrep.rlo) v(xrep.vp) v(xrep.vn)
++ i(vgo) v(xrep.rmid) v(xrep.rlo) v(xrep.vp) v(xrep.vn)
 
 * ----------------------------------------------------------------------------
 * Nominal trial
@@ -96,22 +99,33 @@ meas tran ivref_pd avg i(vref) from=1.5u to=2u
 meas tran ivdd_cal  avg i(vdd)  from=23u to=28u
 meas tran ivref_cal avg i(vref) from=23u to=28u
 meas tran ut4 find v(fourut) at=20u
+set ut4v = "$&ut4"
 
 * divider taps late in inta, when none of them carries current
-meas tran t_rhi find v(xrep.rhi) at=27.9u
+meas tran t_rmid find v(xrep.rmid) at=27.9u
 meas tran t_rlo find v(xrep.rlo) at=27.9u
 meas tran t_vp  find v(xrep.vp)  at=27.9u
 meas tran t_vn  find v(xrep.vn)  at=27.9u
-let vth = t_rhi - t_rlo
 let vs = t_vp - t_vn
 let cmv = (t_vp + t_vn)/2
-set vth = "$&vth"
 set vs = "$&vs"
 set rlo = "$&t_rlo"
-set rhi = "$&t_rhi"
+set rmid = "$&t_rmid"
 set cmv = "$&cmv"
+
+* each half's ramp, and the step that CI gives CA as intb starts
 meas tran va0 find v(out_a) at=22.0u
+meas tran va1 find v(out_a) at=28.9u
+meas tran va2 find v(out_a) at=29.9u
 meas tran vb0 find v(out_b) at=29.0u
+let ramp_a = va1 - va0
+let ramp_b = vb0 - vb
+let step = va1 - va2
+let vth = t_rmid - t_rlo + step
+set vth = "$&vth"
+set ramp_a = "$&ramp_a"
+set ramp_b = "$&ramp_b"
+set step = "$&step"
 let dec = va - vb
 let start = va0 - vb0
 set dec_nom = "$&dec"
@@ -123,7 +137,7 @@ meas tran vb_cs  find v(xrep.xgm.cs) at=21.9u
 meas tran vb_d1  find v(xrep.xgm.d1) at=21.9u
 meas tran vb_t   find v(xrep.xgm.t)  at=21.9u
 
-* window top, end of join, output at r_hi
+* window top, end of join, output at r_mid
 meas tran vt_out find v(xrep.out)    at=28.9u
 meas tran vt_cs  find v(xrep.xgm.cs) at=28.9u
 meas tran vt_d1  find v(xrep.xgm.d1) at=28.9u
@@ -179,14 +193,13 @@ alter vpd dc = 0
 let vth = $vth
 let vs = $vs
 let rlo = $rlo
-let rhi = $rhi
+let rmid = $rmid
 let cmv = $cmv
 
 * copy's large-signal current at the integration levels: each half at
 * the middle of its ramp, with and without a 5 mV input offset
-let swing_est = $dec_nom + vth
-let v_a = rlo + swing_est/4
-let v_b = rhi - swing_est/4
+let v_a = rlo + $ramp_a/2
+let v_b = $rmid - $ramp_b/2
 let in_p = cmv + vs/2
 let in_n = cmv - vs/2
 let in_po = cmv + vs/2 + 2.5e-3
@@ -235,16 +248,47 @@ alter vgo dc = $rlo
 op
 let i_lo = i(vgo)
 set i_lo = "$&i_lo"
-alter vgo dc = $rhi
+alter vgo dc = $rmid
 op
 let i_hi = i(vgo)
 set i_hi = "$&i_hi"
-let vmid = ($rlo + $rhi)/2
+
+* saturation margins from the model's own VDSAT at both window ends,
+* inputs shorted to cm
+let sat = @n.xgmc.xm1.nsg13_lv_nmos[vds] - @n.xgmc.xm1.nsg13_lv_nmos[vdss]
+set vdsat_hi_xm1 = "$&sat"
+let sat = @n.xgmc.xm2.nsg13_lv_nmos[vds] - @n.xgmc.xm2.nsg13_lv_nmos[vdss]
+set vdsat_hi_xm2 = "$&sat"
+let sat = @n.xgmc.xm5a.nsg13_lv_nmos[vds] - @n.xgmc.xm5a.nsg13_lv_nmos[vdss]
+set vdsat_hi_xm5a = "$&sat"
+let sat = @n.xgmc.xm3.nsg13_lv_pmos[vds] - @n.xgmc.xm3.nsg13_lv_pmos[vdss]
+set vdsat_hi_xm3 = "$&sat"
+let sat = @n.xgmc.xm4.nsg13_lv_pmos[vds] - @n.xgmc.xm4.nsg13_lv_pmos[vdss]
+set vdsat_hi_xm4 = "$&sat"
+alter vgo dc = $rlo
+op
+let sat = @n.xgmc.xm1.nsg13_lv_nmos[vds] - @n.xgmc.xm1.nsg13_lv_nmos[vdss]
+set vdsat_lo_xm1 = "$&sat"
+let sat = @n.xgmc.xm2.nsg13_lv_nmos[vds] - @n.xgmc.xm2.nsg13_lv_nmos[vdss]
+set vdsat_lo_xm2 = "$&sat"
+let sat = @n.xgmc.xm5a.nsg13_lv_nmos[vds] - @n.xgmc.xm5a.nsg13_lv_nmos[vdss]
+set vdsat_lo_xm5a = "$&sat"
+let sat = @n.xgmc.xm3.nsg13_lv_pmos[vds] - @n.xgmc.xm3.nsg13_lv_pmos[vdss]
+set vdsat_lo_xm3 = "$&sat"
+let sat = @n.xgmc.xm4.nsg13_lv_pmos[vds] - @n.xgmc.xm4.nsg13_lv_pmos[vdss]
+set vdsat_lo_xm4 = "$&sat"
+
+* gm at the window centre, and at the filter's own output level
+let vmid = ($rlo + $rmid)/2
 set vmid = "$&vmid"
 alter vgo dc = $vmid
 ac lin 1 100k 100k
 let gm = abs(real(i(vgo)))
 set gm = "$&gm"
+alter vgo dc = $cmv
+ac lin 1 100k 100k
+let gm_cm = abs(real(i(vgo)))
+set gm_cm = "$&gm_cm"
 
 * CA in its integration state, then CB in its own
 alter rprba = 100k
@@ -267,8 +311,10 @@ let cb_ca_pct = (cb/ca - 1)*100
 let vth = $vth
 let vs = $vs
 
-let swing = $dec_nom + vth
+let swing = $ramp_a + $ramp_b
 let pred = 12e-6*gm*vs/ca
+let pred_cm = 12e-6*$gm_cm*vs/ca
+let swing_err_cm_pct = (swing/pred_cm - 1)*100
 let swing_mv = swing*1e3
 let swing_pred_mv = pred*1e3
 let swing_err_pct = (swing/pred - 1)*100
@@ -280,13 +326,23 @@ let start_shift_mv = ($start_off - $start_nom)*1e3
 let pred_dc = 6e-6*abs($i_a - $i_b)/ca
 let pred_dc_mv = pred_dc*1e3
 let cell_pct = (abs($i_ao - $i_bo)/abs($i_a - $i_b) - 1)*pred_dc/vth*100
-let rout_mohm = abs(($rhi - $rlo)/($i_hi - $i_lo))*1e-6
+let rout_mohm = abs(($rmid - $rlo)/($i_hi - $i_lo))*1e-6
+let step_mv = $step*1e3
+let ut4 = $ut4v
+let m1 = min($vdsat_lo_xm1, $vdsat_hi_xm1)
+let m2 = min($vdsat_lo_xm2, $vdsat_hi_xm2)
+let m3 = min($vdsat_lo_xm3, $vdsat_hi_xm3)
+let m4 = min($vdsat_lo_xm4, $vdsat_hi_xm4)
+let m5 = min($vdsat_lo_xm5a, $vdsat_hi_xm5a)
+let vdsat_worst_over_4ut = min(min(min(m1, m2), min(m3, m4)), m5) - ut4
 let gm_us = gm*1e6
 let ca_pf = ca*1e12
 
 echo "swing_mv = $&swing_mv"
 echo "swing_pred_mv = $&swing_pred_mv"
 echo "swing_err_pct = $&swing_err_pct"
+echo "swing_err_cm_pct = $&swing_err_cm_pct"
+echo "step_mv = $&step_mv"
 echo "ratio_vth_vs = $&ratio_vth_vs"
 echo "vth_mv = $&vth_mv"
 echo "vs_mv = $&vs_mv"
@@ -298,6 +354,12 @@ echo "rout_mohm = $&rout_mohm"
 echo "gm_us = $&gm_us"
 echo "ca_pf = $&ca_pf"
 echo "cb_ca_pct = $&cb_ca_pct"
+echo "vdsat_margin_pair_in = $&m1"
+echo "vdsat_margin_pair_out = $&m2"
+echo "vdsat_margin_mirror_in = $&m3"
+echo "vdsat_margin_mirror_out = $&m4"
+echo "vdsat_margin_tail = $&m5"
+echo "vdsat_worst_over_4ut = $&vdsat_worst_over_4ut"
 .endc
 
 .end

@@ -91,9 +91,7 @@ XI8 clear_b clear      vdd vss replica_inv
 XG5 hold_cal pd        free          vdd vss replica_nor2
 XI9 free  hold         vdd vss replica_inv
 
-* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_hi 690
-* Vth/Vs is 114/8, centred on the whole circuit's calibrated cutoff at tt. Moving r_hi by one unit steps the ratio by 0.94%, with
-* the top segment taking up the difference.
+* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_mid 612
 XMS top pd vref vdd sg13_lv_pmos w=10u l=0.13u   $ 0.2% of the string, ratios unaffected
 XD1  vss d64a vss replica_r64
 XD2  d64a d64b vss replica_r64
@@ -113,22 +111,22 @@ XD15 cm   vp   vss replica_r4
 XD16 vp   d568 vss replica_r4
 XD17 d568 d572 vss replica_r4
 XD18 d572 rlo  vss replica_r4
-XD19 rlo  d640 vss replica_r64
-XD20 d640 d656 vss replica_r16
-XD21 d656 d672 vss replica_r16
-XD22 d672 d688 vss replica_r16
-XD23 d688 d689 vss replica_r1
-XD24 d689 rhi  vss replica_r1
-XD25 rhi  d706 vss replica_r16
-XD26 d706 d710 vss replica_r4
-XD27 d710 d714 vss replica_r4
-XD28 d714 d718 vss replica_r4
+XD19 rlo  d592 vss replica_r16
+XD20 d592 d608 vss replica_r16
+XD21 d608 rmid vss replica_r4
+XD22 rmid d676 vss replica_r64
+XD23 d676 d692 vss replica_r16
+XD24 d692 d708 vss replica_r16
+XD25 d708 d712 vss replica_r4
+XD26 d712 d716 vss replica_r4
+XD27 d716 d717 vss replica_r1
+XD28 d717 d718 vss replica_r1
 XD29 d718 d719 vss replica_r1
 XD30 d719 top  vss replica_r1
 
-* Thevenin of r_hi raised to that of r_lo (23.9 kohm), so the cell's
+* Thevenin of r_mid raised to that of r_lo (23.9 kohm), so the cell's
 * current during a reset shifts CA and CB alike.
-XRS rhi rh vss rppd w=1u l=69.0u b=0        $ 17.9 kohm
+XRS rmid rm vss rppd w=1u l=18.6u b=0       $ 4.8 kohm
 
 * input switches
 XS1 cm gp short short_b vdd vss replica_tg
@@ -139,31 +137,47 @@ XS5 vn gp intb  intb_b vdd vss replica_tg
 XS6 vp gn intb  intb_b vdd vss replica_tg
 
 * output switches
-* The cell output is parked on r_hi through join and compare, so it never
+* The cell output is parked on r_mid through join and compare, so it never
 * floats against the held capacitors. Powered down, CA and CB are held on
 * the idle divider at vss, so no node of the block floats.
 XS7  out rlo   rst  rst_b  vdd vss replica_tgw
-XS8  out rh    park park_b vdd vss replica_tgw
+XS8  out rm    park park_b vdd vss replica_tgw
 XS9  out out_a inta inta_b vdd vss replica_tg
 XS10 out out_b intb intb_b vdd vss replica_tg
 XS11 out_a rlo clear clear_b vdd vss replica_tgw
-XS12 out_b rh  hold free   vdd vss replica_tgw
+XS12 out_b rm  hold free   vdd vss replica_tgw
+
+* threshold step on CA
+* The threshold is split between the start of CB on r_mid, 36 units above
+* r_lo, and a step of 66 units that CI gives CA when intb starts, after CA
+* has left the cell. The halves then run the cell output over nearly the
+* same range, with CB's about 18 mV below CA's on average. The cell's output
+* conductance then lowers the decision by about 0.9 go/gm, as the filter's
+* own cells lower its cutoff, so the code follows the filter over supply
+* and temperature. With the earlier window of r_lo to r_hi the halves ran
+* Vth/2 apart, and go Vth / (4 gm Vs), 8 to 10%, entered the decision with
+* the opposite sign.
+XS13 ci  top hold_cal free_cal vdd vss replica_tgw
+XS14 ci  vss free_cal hold_cal vdd vss replica_tgw
 
 * transconductor, a copy of gm1
 XGM gp gn out vbn en vdd vss gm_cell
 
 * integrating capacitors
-* 12.0 pF node totals at tt with the switches, cell output, wire and
-* comparator input. The comparator gate load depends on the level, so CB
-* at the top of the window reads 0.85% below CA at tt and slow.
-XCA1 out_a vss cap_cmim w=44.17u l=44.17u   $ 2 C1 less 0.3 pF of node load
-XCA2 out_a vss cap_cmim w=44.17u l=44.17u
-XCA3 out_a vss cap_cmim w=44.17u l=44.17u
-XCA4 out_a vss cap_cmim w=44.17u l=44.17u
-XCB1 out_b vss cap_cmim w=44.17u l=44.17u
-XCB2 out_b vss cap_cmim w=44.17u l=44.17u
-XCB3 out_b vss cap_cmim w=44.17u l=44.17u
-XCB4 out_b vss cap_cmim w=44.17u l=44.17u
+* 12.0 pF node totals at tt with CI, the switches, cell output, wire and
+* comparator input. CI sets the step: 720 units times CI over the node
+* total, centred on the whole circuit's calibrated cutoff at tt. CIB is its
+* twin on CB with the lower plate held, so the node totals match.
+XCA1 out_a vss cap_cmim w=41.97u l=41.97u   $ 2 C1 less CI and 0.3 pF of node load
+XCA2 out_a vss cap_cmim w=41.97u l=41.97u
+XCA3 out_a vss cap_cmim w=41.97u l=41.97u
+XCA4 out_a vss cap_cmim w=41.97u l=41.97u
+XCI  out_a ci  cap_cmim w=27.07u l=27.07u   $ 1.10 pF, step of 66 units
+XCB1 out_b vss cap_cmim w=41.97u l=41.97u
+XCB2 out_b vss cap_cmim w=41.97u l=41.97u
+XCB3 out_b vss cap_cmim w=41.97u l=41.97u
+XCB4 out_b vss cap_cmim w=41.97u l=41.97u
+XCIB out_b vss cap_cmim w=27.07u l=27.07u
 
 * wire loads
 XW1 out   vss cparasitic c=10f
@@ -172,6 +186,7 @@ XW3 out_b vss cparasitic c=20f
 XW4 gp    vss cparasitic c=5f
 XW5 gn    vss cparasitic c=5f
 XW6 rlo   vss cparasitic c=5f
-XW7 rh    vss cparasitic c=5f
+XW7 rm    vss cparasitic c=5f
+XW8 ci    vss cparasitic c=5f
 
 .ends replica

@@ -67,13 +67,14 @@ def test_missing_or_garbled_values_fail(text):
 # ----------------------------------------------------------------------------
 def taps(i_a=140e-9, i_b=-126e-9, gm1=13.3e-6, gm1_step=13.53e-6):
     return {"gm1": gm1, "gm1_step": gm1_step, "i_a": i_a, "i_b": i_b,
-            "v_rlo": 0.72, "v_rhi": 0.8625, "v_p": 0.705, "v_n": 0.695}
+            "v_rlo": 0.72, "v_rmid": 0.765, "v_top": 0.9, "v_p": 0.705, "v_n": 0.695}
 
 
 def test_replica_gm_from_the_two_halves():
     figures = mismatch.gm_figures(taps())
     assert figures["gm_replica"] == pytest.approx(13.3e-6, rel=1e-9)
-    assert figures["ratio_vth_vs"] == pytest.approx(14.25, rel=1e-9)
+    # 36 units between the taps and a step of 65.3 units, over 8 units of Vs
+    assert figures["ratio_vth_vs"] == pytest.approx((0.045 + 0.9 * 65.3 / 720) / 0.01, rel=1e-9)
     assert figures["step_pct"] == pytest.approx(1.7293, rel=1e-3)
 
 
