@@ -73,8 +73,10 @@ def taps(i_a=140e-9, i_b=-126e-9, gm1=13.3e-6, gm1_step=13.53e-6):
 def test_replica_gm_from_the_two_halves():
     figures = mismatch.gm_figures(taps())
     assert figures["gm_replica"] == pytest.approx(13.3e-6, rel=1e-9)
-    # 36 units between the taps and a step of 65.3 units, over 8 units of Vs
-    assert figures["ratio_vth_vs"] == pytest.approx((0.045 + 0.9 * 65.3 / 720) / 0.01, rel=1e-9)
+    # 45 mV between the taps and the capacitor step from a 0.9 V string top, over Vs
+    threshold = 0.045 + 0.9 * mismatch.STEP_UNITS / 720
+    assert figures["ratio_vth_vs"] == pytest.approx(threshold / 0.01, rel=1e-9)
+    assert figures["vth"] == pytest.approx(threshold, rel=1e-9)
     assert figures["step_pct"] == pytest.approx(1.7293, rel=1e-3)
 
 
