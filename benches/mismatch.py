@@ -22,7 +22,7 @@ FINE_CLOCKS = 16
 # CA in the same units (replica bench, step_mv). The threshold is the sum.
 TAP_RLO = 576
 TAP_RMID = 612
-STEP_UNITS = 66.1
+STEP_UNITS = 66.8
 THRESHOLD_UNITS = TAP_RMID - TAP_RLO + STEP_UNITS
 
 # At balance CA and CB both end here, where the comparator decides.

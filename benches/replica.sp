@@ -4,10 +4,8 @@ replica bench
 * ----------------------------------------------------------------------------
 
 * KLU, because Sparse 1.3 refactors on every iteration at ff, 105 C and
-* runs about 80 times slower there. rshunt puts 1 pA/V on every node: without
-* it the operating point of the CB state failed on the divider's inner nodes,
-* ngspice fell back to a transient one with both output switches partly on,
-* and CB read as CA and CB together.
+* runs about 80 times slower there. rshunt puts 1 pA/V on every node for the
+* operating points (raised to 10 pA/V ahead of the probes below).
 .options method=gear reltol=1e-4 klu rshunt=1e12
 
 * ----------------------------------------------------------------------------
@@ -188,6 +186,10 @@ alter @n.xrep.xgm.xm1.nsg13_lv_nmos[delvto] = 0
 * ----------------------------------------------------------------------------
 * The probe resistor holds CA near the window centre, and only the
 * imaginary part of the admittance is used.
+* Without the heavier shunt the operating point of the CB state failed on
+* the divider's inner nodes at -40 C, ngspice fell back to a transient one
+* with both output switches partly on, and CB read as CA and CB together.
+option rshunt=1e11
 alter vinta dc = $vddval
 alter vpd dc = 0
 let vth = $vth
