@@ -238,7 +238,7 @@ def comparator_deck(corner, header_path, centre, start, stop, clocks):
         f"{CLOCK_PERIOD_S / 2 - 1e-9:g} {CLOCK_PERIOD_S:g})",
         "rclk clk_src clk 1k",
         "",
-        "* ramp split evenly about the window centre, through the reset paths' 20 kohm",
+        "* ramp split evenly about the decision level, through the reset paths' 20 kohm",
         f"vp p_src 0 dc {centre + start / 2:g} pwl(0 {centre + start / 2:g} "
         f"{ramp_end:g} {centre + stop / 2:g})",
         f"vn n_src 0 dc {centre - start / 2:g} pwl(0 {centre - start / 2:g} "
