@@ -22,7 +22,7 @@ FINE_CLOCKS = 16
 # CA in the same units (replica bench, step_mv). The threshold is the sum.
 TAP_RLO = 576
 TAP_RMID = 612
-STEP_UNITS = 66.1
+STEP_UNITS = 66.8
 THRESHOLD_UNITS = TAP_RMID - TAP_RLO + STEP_UNITS
 
 # At balance CA and CB both end here, where the comparator decides.
@@ -238,7 +238,7 @@ def comparator_deck(corner, header_path, centre, start, stop, clocks):
         f"{CLOCK_PERIOD_S / 2 - 1e-9:g} {CLOCK_PERIOD_S:g})",
         "rclk clk_src clk 1k",
         "",
-        "* ramp split evenly about the window centre, through the reset paths' 20 kohm",
+        "* ramp split evenly about the decision level, through the reset paths' 20 kohm",
         f"vp p_src 0 dc {centre + start / 2:g} pwl(0 {centre + start / 2:g} "
         f"{ramp_end:g} {centre + stop / 2:g})",
         f"vn n_src 0 dc {centre - start / 2:g} pwl(0 {centre - start / 2:g} "
