@@ -54,7 +54,7 @@ XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near 
 * is a pole near 0.4 MHz (M3's source conductance against 425 um2 of gates),
 * so CC puts the crossover at 0.2 to 0.3 MHz, well below it.
 XM3  vdd d1  g   vss sg13_lv_nmos w=16u   l=1u  ng=2    $ weak inversion, sets d1 = g + VGS3
-XCC  d1  vss cap_cmim w=18.3u l=18.3u                  $ 0.5 pF, phase margin above 70 deg
+XCC  d1  vss cap_cmim w=20u   l=20u                    $ 0.6 pF, phase margin above 60 deg
 XPF_1  vf    vp  pf_1  vdd sg13_lv_pmos w=2.4u  l=9u   ng=4     $ I / 4
 XPF_2  pf_1  vp  vdd   vdd sg13_lv_pmos w=2.4u  l=9u   ng=4
 XM11_1 vf    vf  m11_1 vss sg13_lv_nmos w=0.15u l=10u           $ diode, VGS >= 0.18 V at ff
