@@ -148,7 +148,13 @@ def cutoff_of(corner, code, temp=None):
 # ----------------------------------------------------------------------------
 def trim_search(corner):
     """Code nearest 500 kHz by AC, coarse then fine; returns it and the
-    cutoffs of every code that was simulated."""
+    cutoffs of every code that was simulated.
+
+    noise and thd run at this code, not at the code that the calibration
+    picks. The whole bench lands on this code or one code beside it at every
+    point of fc_cal_range (code against code_ideal), and one code moves gm
+    by 2 to 3%, which moves the noise and distortion figures far less than
+    their margins."""
     coarse = sorted(set(range(0, CODES, 4)) | {CODES - 1, TYPICAL_CODE})
     run_ngspice(corner, ac_deck(corner, coarse, "AC trim search, coarse"), "trim_coarse")
     cutoffs = {code: cutoff_of(corner, code)[0] for code in coarse}

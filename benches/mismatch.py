@@ -19,10 +19,11 @@ FINE_SPAN_V = 0.4e-3
 FINE_CLOCKS = 16
 
 # Divider taps in units of the 720-unit string, and the step that CI gives
-# CA in the same units (replica bench, step_mv). The threshold is the sum.
+# CA in the same units: replica bench at tt, step_mv 85.56 mV over 1.247 mV
+# a unit (t_rmid - t_rlo over 36 units). The threshold is the sum.
 TAP_RLO = 576
 TAP_RMID = 612
-STEP_UNITS = 66.8
+STEP_UNITS = 68.6
 THRESHOLD_UNITS = TAP_RMID - TAP_RLO + STEP_UNITS
 
 # At balance CA and CB both end here, where the comparator decides.
@@ -253,7 +254,9 @@ def comparator_deck(corner, header_path, centre, start, stop, clocks):
         "",
         ".control",
         "save v(clk) v(inp) v(inn) v(outp)",
-        f"tran 5n {stop_time:g} 0 20n",
+        # A 20 ns largest step lost the clock edge in one sample (timestep
+        # too small); at 10 ns every sample runs.
+        f"tran 5n {stop_time:g} 0 10n",
         "wrdata ramp.txt v(clk) v(inp) v(inn) v(outp)",
         ".endc",
         ".end",

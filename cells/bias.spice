@@ -124,12 +124,10 @@ XSH  vbn halfb  nh  vdd sg13_lv_pmos w=0.3u l=0.5u
 * ----------------------------------------------------------------------------
 * vbn line diode
 * ----------------------------------------------------------------------------
-* RD lowers the diode's drain from vbn to the tails' drain level, the pair's
-* source less the switch drop (0.24 to 0.35 V). The tail stacks sit near the
-* knee there at slow and 105 C, and with the drain at vbn the copy ratio fell
-* 7 % from 27 to 105 C. The drop grows with the line current, as vbn does.
-XRD  vbn vb7 vss rppd w=0.5u l=77u b=1                  $ 80 kohm, 0.17 V at 2.1 uA
-XM7  vb7 vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
+* The diode's drain sits at vbn, which lies at the tails' drain level: the
+* 10/4 um tail stacks run at VGS near 0.28 V at tt, and the pair's source
+* less the switch drop puts their drain near 0.32 V (replica bench, vb_t).
+XM7  vbn vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
 XM8A t   vbn t_s vss sg13_lv_nmos w=10u l=4u           $ copy of the tail stack
 XM8B t_s vbn vss vss sg13_lv_nmos w=10u l=4u
 

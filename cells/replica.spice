@@ -168,16 +168,16 @@ XGM gp gn out vbn en vdd vss gm_cell
 * comparator input. CI sets the step: 720 units times CI over the node
 * total, centred on the whole circuit's calibrated cutoff at tt. CIB is its
 * twin on CB with the lower plate held, so the node totals match.
-XCA1 out_a vss cap_cmim w=41.97u l=41.97u   $ 2 C1 less CI and 0.3 pF of node load
-XCA2 out_a vss cap_cmim w=41.97u l=41.97u
-XCA3 out_a vss cap_cmim w=41.97u l=41.97u
-XCA4 out_a vss cap_cmim w=41.97u l=41.97u
-XCI  out_a ci  cap_cmim w=27.07u l=27.07u   $ 1.10 pF, step of 66 units
-XCB1 out_b vss cap_cmim w=41.97u l=41.97u
-XCB2 out_b vss cap_cmim w=41.97u l=41.97u
-XCB3 out_b vss cap_cmim w=41.97u l=41.97u
-XCB4 out_b vss cap_cmim w=41.97u l=41.97u
-XCIB out_b vss cap_cmim w=27.07u l=27.07u
+XCA1 out_a vss cap_cmim w=41.92u l=41.92u   $ 2 C1 less CI and 0.3 pF of node load
+XCA2 out_a vss cap_cmim w=41.92u l=41.92u
+XCA3 out_a vss cap_cmim w=41.92u l=41.92u
+XCA4 out_a vss cap_cmim w=41.92u l=41.92u
+XCI  out_a ci  cap_cmim w=27.41u l=27.41u   $ 1.13 pF, step of 68 units
+XCB1 out_b vss cap_cmim w=41.92u l=41.92u
+XCB2 out_b vss cap_cmim w=41.92u l=41.92u
+XCB3 out_b vss cap_cmim w=41.92u l=41.92u
+XCB4 out_b vss cap_cmim w=41.92u l=41.92u
+XCIB out_b vss cap_cmim w=27.41u l=27.41u
 
 * wire loads
 XW1 out   vss cparasitic c=10f

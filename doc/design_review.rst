@@ -56,13 +56,15 @@ marked pending name a part that is not built yet; signoff/pending lists them.
      - breaks fc_mismatch
      - Mirrors of 60 um2 or more, comparator offset sigma <= 0.75 mV, worst of
        30 at 2.9 sigma.
-     - Mismatch bench pending.
+     - ``mismatch`` (30 fixed-seed samples at tt, row fc_mismatch).
    * - R6
      - CA carried other parasitics than C1, leaving the cutoff 2 to 5% off.
      - breaks lowpass_tt, fc_cal
-     - Node totals with estimated wire loads now, read from the extracted
-       netlist once the core is drawn.
-     - ``fc_cal`` at every corner; extracted node capacitances pending.
+     - The core is drawn (layout/biquad.py) and simulated from its
+       extraction; C2/C1 and the replica's threshold step are centred on
+       the extracted core at tt.
+     - ``fc_cal`` and ``fc_cal_range`` at every corner on the extracted
+       core; ``core`` (signoff/biquad.toml).
    * - R7
      - Resets into taps of unequal Thevenin resistance gave a start error
        that the offset current did not cancel.
@@ -95,9 +97,8 @@ marked pending name a part that is not built yet; signoff/pending lists them.
    * - R12
      - The DAC range had almost no room at its top.
      - erodes margin at slow
-     - Typical lands at code 14. With the DAC of A1 the whole bench lands at
-       code 29 at slow and 2 at fast, two codes spare at each end instead of
-       three (listed in signoff/pending).
+     - Typical lands at code 14. The DAC of A1 left two codes spare at each
+       end; R13 widened it.
      - ``whole`` prints ``code_spare_low`` and ``code_spare_high``.
    * - S1
      - The half-unit cell was planned on during trials. A high decision
@@ -121,6 +122,84 @@ marked pending name a part that is not built yet; signoff/pending lists them.
        pole at d1 against a relaxation oscillation. The DAC offset is 21
        units instead of 32 (codes span 0.61 to 1.48 of code 14). This
        changes the plan's subthreshold core and its DAC range, and has not
-       had the plan's independent review yet (listed in signoff/pending).
+       had the plan's independent review at the time; the second round
+       (R13 to R18) is that review.
      - ``frozen`` at every corner; ``startup``; ``whole`` prints the code
        and its spare codes at each end.
+   * - R13
+     - The trim range ran out at ss, 1.08 V, 105 C (code 31, 5.46% low), and
+       ff at -40 C landed at code 2, because the pair in moderate inversion
+       follows only about the 0.55th power of its current.
+     - breaks fc_cal_range
+     - DAC offset of 12 units of 4/9 I: codes 0 and 31 give 0.48 and 1.62
+       of code 14's line current (``bias_dc`` at tt). A pair nearer weak
+       inversion was not taken, because the pair must keep VGS >= 0.18 V at
+       ff, 105 C (R4). Over the fifteen points of fc_cal and fc_cal_range
+       the codes land from 5 to 27, at least four spare at each end.
+     - ``whole`` prints ``code_spare_low`` and ``code_spare_high`` at every
+       point of fc_cal_range; ``make crossings`` for the passives-crossed
+       corners (README).
+   * - R14
+     - The calibration landed up to two codes from the ideal code, in a
+       direction that followed supply and temperature.
+     - erodes margin, breaks fc_cal_range
+     - Cause: the replica's halves ran Vth/2 apart, so the cell's output
+       conductance (gm ro of 36 to 47) entered the decision as
+       go Vth / (4 gm Vs) with the opposite sign to its effect on the
+       filter. Mend: the threshold is split between CB's start on r_mid and
+       a capacitor step on CA (CI), so both halves run over nearly the same
+       range. The code now lands within one code of the ideal code at all
+       fifteen points, on it at eight, and fc_cal_range is met with
+       1.92% at worst; the remaining one-code offsets are listed in
+       signoff/pending (replica_tracking).
+     - ``whole`` at every point of fc_cal_range (``code``,
+       ``code_ideal``); ``replica`` prints ``swing_err_pct`` and
+       ``step_mv``.
+   * - R15
+     - Devices outside the model's valid range (L up to 50 um, fingers up to
+       60 um) carried the temperature behaviour.
+     - erodes margin
+     - Every long device is a series stack of equal segments of 10 um or
+       less on one gate, every wide one is fingered; the reason stays beside
+       each device. fc_frozen is 1.04% at tt, 1.83% at slow and 1.79% at
+       fast after the change.
+     - tests/test_devices.py lists every device of cells/ and fails outside
+       L 0.13 to 10 um and finger W 0.15 to 10 um; ``frozen`` at every
+       corner.
+   * - R16
+     - The bias core's loop stability was shown nowhere, with a hand phase
+       margin of 40 to 55 degrees, and g overshot at the start-up's
+       release.
+     - erodes margin
+     - CC of 0.6 pF at d1 puts the crossover at 180 to 250 kHz, below g's
+       pole: phase margin 75.7, 78.9 and 76.3 degrees at tt, slow and fast,
+       65.2 at ff, 1.32 V, -40 C (0.5 pF gave 59.8 there). At slow, g is
+       210 mV and d1 274 mV above their final values at release and the core
+       settles in 28.8 us (limit 30 us). The planted fault cc_first_size
+       (CC back at 150 fF, about 40 degrees) must fail bias_loop_pm.
+     - ``bias_loop`` (row bias_loop_pm); ``startup`` prints
+       ``g_release_v``, ``d1_release_v`` and their overshoot.
+   * - R17
+     - The margins printed as VDS - 4 U_T overstated the strong-inversion
+       devices.
+     - erodes margin unseen
+     - Every block bench prints VDS - VDSAT from psp103's own vdss beside
+       the old margins, held to 4 U_T. The tails became 10/4 um stacks to
+       hold it at ff, 105 C. Devices whose VDS equals their VGS by
+       connection (the mirror diodes, the line diode stack, and gm2's M2
+       with its gate on its drain) read below 4 U_T at fast; they are listed
+       in signoff/pending (saturation_margins).
+     - ``gm_cell``, ``biquad``, ``follower``, ``bias_dc``, ``replica`` and
+       ``comparator`` at every corner (``make blocks``) and at the
+       crossings (``make crossings``).
+   * - R18
+     - At slow the frozen cutoff fell 5.5% from 27 to 105 C; the tail sat at
+       0.26 V of VDS against 0.49 V for the line diode.
+     - erodes margin
+     - The tails are now 10/4 um stacks whose gate sits near 0.28 V at tt,
+       so the line diode's drain on vbn lies within about 50 mV of the
+       tails' drains (0.27 V against 0.32 V at tt, ``bias_dc`` and
+       ``replica``). An 80 kohm drop sized for the old tail put the diode
+       in triode and was taken out (doc/failures.rst). fc_frozen at slow is
+       1.83%, inside the 6% aimed at.
+     - ``frozen`` at every corner.

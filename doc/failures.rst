@@ -223,4 +223,75 @@ attempts were made.
 **The slow corner keeps 1% of margin at 105 C.** At slow and 105 C the tail
 M5 sits at a VDS near 0.26 V while the line diode M8 sits near 0.49 V, so the
 tail-to-line current ratio falls from 0.97 at 27 C to 0.92 at 105 C. Putting
-M8's drain at the tail's level would remove it. Not done yet.
+M8's drain at the tail's level removes it; section 1.9 gives how that went.
+
+1.8 Devices in the model's range and the drawn core
+----------------------------------------------------
+
+**Devices lay outside the kit model's valid range.** The bias core had 50,
+30 and 18 um lengths, the tails and their line diode 12 um, the gm cell's
+mirror one 60 um finger and the comparator's pair 12 um fingers, where the
+lv models hold for L 0.13 to 10 um and finger W 0.15 to 10 um. Long devices
+are now series stacks of equal segments on one gate and wide ones fingers;
+benches/devices.py lists every device of cells/ and tests/test_devices.py
+fails on any outside the range.
+
+**The 3/12 um tail lost saturation at fast.** Split into two 3/6 um halves,
+its upper half had VDS - VDSAT of 0.03 V at ff, 105 C (``gm_cell`` bench,
+model vdss). The tail is now a 10/4 um stack of two halves, W/L 1.25, which
+keeps 4 U_T there. A stack does not copy like one long device of the same
+total length: the stacked tail's current differed by about 10% from a
+single 12 um device's at the same vbn, so the line diode and every tail fixture in the
+benches were changed with it.
+
+**The mirror's eight fingers moved the pole.** Eight 7.5 um fingers shrink
+the drain junction on d1, and fm rose from about 9 to 13 MHz (``gm_cell``).
+The pair and tail currents were kept.
+
+**LVS took the gm cell's estimated wire loads for devices.** cparasitic
+elements in the schematic have no drawn counterpart. The gm cell carries
+none now; the drawn core brings its own through extraction.
+
+**The first drawings failed DRC.** TopMetal1 landings inset too little
+(TM1.b), via landing pads below the minimum area on Metal2 and Metal3
+(M2.d, M3.d), wells without enough contacted ties (LU.a) and Metal1 spacing
+(M1.b). Each was mended in layout/biquad.py; the kit's DRC now reports zero
+errors (``signoff run signoff/biquad.toml``).
+
+**The extracted core's cutoff lay 2.9% below the schematic's.** At tt and
+code 14 the ``ac`` bench gave 499.9 kHz extracted against 514.8 kHz on the
+schematic, from wiring on m and x and the drawn mirror. C2/C1 was centred on
+the extracted core (14 and 31 units, Q 0.707), and the replica's threshold
+step (CI) was re-centred on the whole circuit with the extracted core.
+
+1.9 Second review round (R13 to R18)
+------------------------------------
+
+**The replica's tracking moved with supply and temperature (R14).** The
+replica's window ran from r_lo to r_hi, so its two halves ran Vth/2 apart and
+the cell's finite output resistance (gm ro of 36 to 47, nearly independent
+of L in the psp103 NMOS) entered the decision as go Vth / (4 gm Vs), 8 to
+10%, with the opposite sign to its effect on the filter. The threshold is now
+split between CB's start on r_mid and a capacitor step that CI gives CA once
+intb starts, so both halves run the cell output over nearly the same range,
+and the output conductance lowers the decision as it lowers the filter's
+cutoff.
+
+**CB read 12% away from CA at slow in the replica bench.** The bench's probe
+operating point did not settle on CB's own node; with rshunt on the
+probe decks and a transient operating point where stepping fails, cb_ca_pct
+is about 0.01% at every corner (``replica`` bench).
+
+**The bias loop's margin was shown nowhere (R16).** The ``bias_loop`` bench
+breaks the loop at M1's gate; at 150 fF of CC its phase margin was about
+40 degrees at all three corners. CC is now 0.6 pF. A 0.5 pF capacitor left
+less than 60 degrees at ff, -40 C.
+
+**The line diode's drain at the tails' level (R18).** An 80 kohm rppd first
+dropped the diode's drain from vbn by about 0.17 V, which was sized for the
+3/12 um tail with vbn near 0.45 V. With the 10/4 um stacks vbn sits near
+0.28 V and the tails' drains near 0.32 V, so the drop put the diode stack in
+triode: at tt the line current rose 3.5 times from -40 to 105 C and code 31
+gave 5.4 times code 0 instead of 3.5 (``bias_dc`` at tt, -40, 27, 105 C), and
+the whole circuit landed two codes off. The diode's drain is back on vbn,
+which now lies within about 50 mV of the tails' drains.
