@@ -7,8 +7,12 @@
 * Beta multiplier core
 * ----------------------------------------------------------------------------
 * PMOS mirror
-XP1  d1  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ large area for 1/f on vbs
-XP2  vp  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ diode, twin of P1
+* Devices longer than 10 um are series stacks of equal segments on one
+* gate, which keeps every segment inside the model's valid range.
+XP1_1  d1    vp  p1_1  vdd sg13_lv_pmos w=9.6u  l=9u   ng=16    $ 1/f on vbs, low VDSAT at 1.08 V
+XP1_2  p1_1  vp  vdd   vdd sg13_lv_pmos w=9.6u  l=9u   ng=16
+XP2_1  vp    vp  p2_1  vdd sg13_lv_pmos w=9.6u  l=9u   ng=16    $ diode, twin of P1
+XP2_2  p2_1  vp  vdd   vdd sg13_lv_pmos w=9.6u  l=9u   ng=16
 
 * K = 8 pair
 * M2 is split in two twins that share R1, so R1 carries 2 I. M2B sends its
@@ -19,25 +23,46 @@ XP2  vp  vp  vdd vdd sg13_lv_pmos w=4.8u  l=18u ng=8   $ diode, twin of P1
 * 1/R1 over -40 to 105 C. At the pair's own density the core current still
 * outran the fall of the pair's gm/ID, and the pair gm fell about 6 % over
 * that range.
-XM1  d1  g   vss vss sg13_lv_nmos w=0.5u  l=50u ng=1   $ W/L 0.01, gm/ID near 6
-XM2  vp  g   s2  vss sg13_lv_nmos w=4u    l=50u ng=8   $ eight M1 fingers, K = 8
-XM2B vq  g   s2  vss sg13_lv_nmos w=4u    l=50u ng=8   $ twin of M2
+XM1_1  d1    g   m1_1  vss sg13_lv_nmos w=0.5u  l=10u           $ W/L 0.01, gm/ID near 6
+XM1_2  m1_1  g   m1_2  vss sg13_lv_nmos w=0.5u  l=10u
+XM1_3  m1_2  g   m1_3  vss sg13_lv_nmos w=0.5u  l=10u
+XM1_4  m1_3  g   m1_4  vss sg13_lv_nmos w=0.5u  l=10u
+XM1_5  m1_4  g   vss   vss sg13_lv_nmos w=0.5u  l=10u
+XM2_1  vp    g   m2_1  vss sg13_lv_nmos w=4u    l=10u  ng=8     $ eight M1 fingers, K = 8
+XM2_2  m2_1  g   m2_2  vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2_3  m2_2  g   m2_3  vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2_4  m2_3  g   m2_4  vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2_5  m2_4  g   s2    vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_1 vq    g   m2b_1 vss sg13_lv_nmos w=4u    l=10u  ng=8     $ twin of M2
+XM2B_2 m2b_1 g   m2b_2 vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_3 m2b_2 g   m2b_3 vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_4 m2b_3 g   m2b_4 vss sg13_lv_nmos w=4u    l=10u  ng=8
+XM2B_5 m2b_4 g   s2    vss sg13_lv_nmos w=4u    l=10u  ng=8
 XR1  s2  vss vss rppd w=1u l=237u b=8                  $ 550 kohm, sets tt near code 14
 
 * M1 gate follower
 * The follower lifts VDS1 above VGS1. Its sink has its own diode rather than
 * a gate on vsr, because the core current follows VDS1 through M1's output
 * conductance and the vbs filter would drag it for tens of microseconds
-* after power-up. VGS1 lies between 0.47 and 0.61 V over the corners, so the
-* follower is short and wide to leave P1 its VDS at 1.08 V.
+* after power-up. VGS1 lies between 0.47 and 0.64 V over the corners. d1
+* must leave VDSAT + 4 U_T to both P1 and M1, and at 1.08 V and 105 C the
+* two together have only about 0.15 V to spare. M3's width splits it: at
+* 16 um P1 keeps 6 mV beyond 4 U_T at slow and 105 C, and M1 14 mV at fast.
 * CC holds the loop's dominant pole at d1. Without it the core falls into a
 * relaxation oscillation of about 10 us once M1 runs in strong inversion,
-* because d1 drops M1 out of saturation and M4 alone slews g back.
-XM3  vdd d1  g   vss sg13_lv_nmos w=2u    l=1u         $ small VGS, P1 margin at slow
-XCC  d1  vss cap_cmim w=10u l=10u                      $ 150 fF, dominant pole of the loop
-XPF  vf  vp  vdd vdd sg13_lv_pmos w=1.2u  l=18u ng=2   $ I / 4
-XM11 vf  vf  vss vss sg13_lv_nmos w=0.15u l=30u        $ diode, VGS >= 0.18 V at ff
-XM4  g   vf  vss vss sg13_lv_nmos w=0.3u  l=30u        $ sink, sets the loop speed
+* because d1 drops M1 out of saturation and M4 alone slews g back. g itself
+* is a pole near 0.4 MHz (M3's source conductance against 425 um2 of gates),
+* so CC puts the crossover at 0.2 to 0.3 MHz, well below it.
+XM3  vdd d1  g   vss sg13_lv_nmos w=16u   l=1u  ng=2    $ weak inversion, sets d1 = g + VGS3
+XCC  d1  vss cap_cmim w=20u   l=20u                    $ 0.6 pF, phase margin above 60 deg
+XPF_1  vf    vp  pf_1  vdd sg13_lv_pmos w=2.4u  l=9u   ng=4     $ I / 4
+XPF_2  pf_1  vp  vdd   vdd sg13_lv_pmos w=2.4u  l=9u   ng=4
+XM11_1 vf    vf  m11_1 vss sg13_lv_nmos w=0.15u l=10u           $ diode, VGS >= 0.18 V at ff
+XM11_2 m11_1 vf  m11_2 vss sg13_lv_nmos w=0.15u l=10u
+XM11_3 m11_2 vf  vss   vss sg13_lv_nmos w=0.15u l=10u
+XM4_1  g     vf  m4_1  vss sg13_lv_nmos w=0.3u  l=10u           $ sink, sets the loop speed
+XM4_2  m4_1  vf  m4_2  vss sg13_lv_nmos w=0.3u  l=10u
+XM4_3  m4_2  vf  vss   vss sg13_lv_nmos w=0.3u  l=10u
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -54,7 +79,7 @@ XM6  vp  x   vss vss sg13_lv_nmos w=0.15u l=10u        $ pull-down, low leakage
 * The DAC units hang on their own diode vq instead of vp. A code change kicks
 * their gate line by about 18 mV, which vq recovers in 0.3 us while the core
 * loop would take several microseconds.
-XPQ  vq  vq  vdd vdd sg13_lv_pmos w=0.9u  l=4.5u ng=6  $ 3 units, carries I
+XPQ  vq  vq  vdd vdd sg13_lv_pmos w=2.7u  l=4.5u ng=9 $ nine fingers, carries I
 
 * bit inverters
 XNV4 trim4b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -70,18 +95,22 @@ XPV0 trim0b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XNVH halfb  half  vss vss sg13_lv_nmos w=0.3u l=0.13u
 XPVH halfb  half  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* unit sources, one unit is two 0.15u/4.5u fingers (I / 3)
-* The offset is 21 units, so codes 0 to 31 span 21.5 to 52.5 units with the
-* half cell on, a ratio of 2.4. The core holds gm nearly flat over
-* temperature, so slow and fast must be reached at 27 C as well as at their
-* own temperature.
-XUB  nb  vq  vdd vdd sg13_lv_pmos w=6.3u  l=4.5u ng=42 $ 21 units, offset
-XU4  n4  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=32 $ 16 units
-XU3  n3  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=16 $ 8 units
-XU2  n2  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=8  $ 4 units
-XU1  n1  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=4  $ 2 units
-XU0  n0  vq  vdd vdd sg13_lv_pmos w=0.3u  l=4.5u ng=2  $ 1 unit
-XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.15u l=4.5u ng=1  $ half unit, VSG 0.40 V at ff
+* unit sources, one unit is four 0.3u/4.5u fingers (4/9 I)
+* The pair runs in moderate inversion, so its gm follows only about the
+* 0.55th to 0.65th power of the trim current. A 500 kHz cutoff needs about
+* 17 units at fast and 38 units at slow, 1.08 V and 105 C, a current ratio
+* of 2.3 for a gm ratio of 1.65. With 12 units of offset, codes 0 to 31 span
+* 12.5 to 43.5 units, and those two points land near codes 4 and 26. A
+* smaller offset would widen the span, but the LSB at the lowest landing is
+* already 6 % of the current and 3.5 % of the cutoff, so rounding costs up
+* to 1.8 % there and 1.1 % at typical.
+XUB  nb  vq  vdd vdd sg13_lv_pmos w=14.4u l=4.5u ng=48 $ 12 units, offset
+XU4  n4  vq  vdd vdd sg13_lv_pmos w=19.2u l=4.5u ng=64 $ 16 units
+XU3  n3  vq  vdd vdd sg13_lv_pmos w=9.6u  l=4.5u ng=32 $ 8 units
+XU2  n2  vq  vdd vdd sg13_lv_pmos w=4.8u  l=4.5u ng=16 $ 4 units
+XU1  n1  vq  vdd vdd sg13_lv_pmos w=2.4u  l=4.5u ng=8  $ 2 units
+XU0  n0  vq  vdd vdd sg13_lv_pmos w=1.2u  l=4.5u ng=4  $ 1 unit
+XUH  nh  vq  vdd vdd sg13_lv_pmos w=0.6u  l=4.5u ng=2  $ half unit
 
 * series switches, offset switch held on to match
 XSB  vbn vss    nb  vdd sg13_lv_pmos w=0.3u l=0.5u
@@ -95,8 +124,11 @@ XSH  vbn halfb  nh  vdd sg13_lv_pmos w=0.3u l=0.5u
 * ----------------------------------------------------------------------------
 * vbn line diode
 * ----------------------------------------------------------------------------
+* The diode's drain sits at vbn, which lies at the tails' drain level: the
+* 10/4 um tail stacks run at VGS near 0.28 V at tt, and the pair's source
+* less the switch drop puts their drain near 0.32 V (replica bench, vb_t).
 XM7  vbn vdd t   vss sg13_lv_nmos w=1u l=0.5u          $ copy of the tail switch
-XM8A t   vbn t_s vss sg13_lv_nmos w=10u l=4u         $ copy of the tail stack
+XM8A t   vbn t_s vss sg13_lv_nmos w=10u l=4u           $ copy of the tail stack
 XM8B t_s vbn vss vss sg13_lv_nmos w=10u l=4u
 
 * ----------------------------------------------------------------------------
@@ -105,7 +137,8 @@ XM8B t_s vbn vss vss sg13_lv_nmos w=10u l=4u
 * The 8u wide follower sink carries about 12 times the current of this 1u
 * diode at equal VDS (narrow-width shift), not 8 times, so the diode runs at
 * about 0.21 uA for a 2.7 uA sink, which keeps the follower pole above 6 MHz.
-XPS  vsr vp  vdd vdd sg13_lv_pmos w=5.4u  l=18u ng=9   $ 1.125 I, sink near 2.9 uA
+XPS_1  vsr   vp  ps_1  vdd sg13_lv_pmos w=10.8u l=9u   ng=18    $ 1.125 I, sink near 2.7 uA
+XPS_2  ps_1  vp  vdd   vdd sg13_lv_pmos w=10.8u l=9u   ng=18
 XM9  vsr vsr vss vss sg13_lv_nmos w=1u    l=8u         $ diode for the 8u/8u sink
 XRF  vsr vbs vss rppd w=0.5u l=200u b=38               $ 4 Mohm, pole near 1.6 kHz
 XCF  vbs vss cap_cmim w=129u l=129u                    $ 25 pF, kT/C under 16 uV
