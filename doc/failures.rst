@@ -295,3 +295,30 @@ triode: at tt the line current rose 3.5 times from -40 to 105 C and code 31
 gave 5.4 times code 0 instead of 3.5 (``bias_dc`` at tt, -40, 27, 105 C), and
 the whole circuit landed two codes off. The diode's drain is back on vbn,
 which now lies within about 50 mV of the tails' drains.
+
+**The comparator's kickback stays above 0.1% of Vth.** The latch's
+regeneration kicks the 12 pF replica nodes by 0.23 mV at tt and 0.29 mV at
+fast (``comparator`` bench, kick_mv), against 0.13 mV. Scaling the input step
+left the kick unchanged, so it comes from the regeneration and not from the
+input pair's charge. Three attempts were made.
+
+1. A 24/4 um input pair: 0.48 mV at tt, worse.
+2. The 48/2 um pair in six 8 um fingers (the kept design): 0.23 mV at tt.
+3. Cross-coupled dummy devices on the inputs to neutralise the drain swing:
+   0.163 mV at tt, still above 0.13 mV, so the cell was left without them.
+
+The row stays in signoff/pending with 0.23 mV at tt as its figure.
+
+**VDS - VDSAT stays below 4 U_T where VDS is tied to VGS.** With the margins
+read from psp103's vdss, the gm cell's mirror diode M3 reads -85 mV at fast,
+gm2's M2 (gate on drain) -6 mV and gm1's M2 -18 mV (``biquad`` bench, fast).
+Three attempts were made.
+
+1. The tail became a 10/4 um stack, which mended the tail at fast but leaves
+   the diodes as they are, since their VDS is their VGS.
+2. A denser and longer pair raised M2's margin by at most 20 mV and needed
+   more tail current for the same gm, which costs the tail's own margin.
+3. A denser mirror raised M3 to -23 to -45 mV but lowered fm to 9 to 11 MHz,
+   or else cost area that the drawn core does not have.
+
+The row stays in signoff/pending.

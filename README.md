@@ -31,81 +31,128 @@ trim the shared bias current, then power down. The filter runs from 1.08 to
 
 ## 1. Results
 
-The table lists each row of the specification with its latest figure. Every
-figure comes from `signoff run signoff/namur_lowpass.toml` (the CI job) on the
-schematic with estimated wire loads, unless the row says otherwise. No block
-is drawn yet, so no figure is extracted, and no figure comes from a model.
-Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
-(ff, 1.32 V, 105 C, bcs passives).
+The table lists each row of the specification with its latest figure, from
+`signoff run signoff/namur_lowpass.toml` and `signoff run signoff/biquad.toml`
+(the CI job), and the same benches one at a time with
+`signoff sim signoff/namur_lowpass.toml BENCH --corner CORNER`. The biquad
+core is drawn (section 3), and every whole-circuit bench simulates it from its
+extraction with the other blocks on their schematics; the last column says
+which. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
+and fast (ff, 1.32 V, 105 C, bcs passives). fc_cal_range gives the worst of
+its four points (-40 and 105 C at 1.08 and 1.32 V) at each corner.
 
-| row | limit | tt | slow | fast | status |
+| row | limit | tt | slow | fast | status, run |
 |---|---|---|---|---|---|
-| fc_cal, cutoff after calibration (% from 500 kHz) | at most 4 | 0.32 | 0.16 | 0.57 | met, schematic (the row asks for the extracted core: pending) |
-| fc_cal_stretch | at most 2 | 0.32 | 0.16 | 0.57 | met, schematic (stretch) |
-| fc_mismatch (% over 30 samples) | at most 6 | | | | pending, no mismatch bench yet |
-| fc_frozen, 27 C code over -40 to 105 C (%) | at most 8 | 1.66 | 7.02 | 1.25 | met, schematic |
-| noise, 100 Hz to 1 MHz (uVrms) | at most 250 | 95.9 | 80.7 | 115.2 | met, schematic (the row asks for the extracted core: pending) |
-| thd, 50 mV at 50 kHz (dBc) | at most -40 | -64.8 | -63.3 | -65.0 | met, schematic |
-| idd_idle, calibration idle (uA) | at most 12 | 9.96 | | | met, schematic, tt only |
-| t_ready, ramp to final code (us) | at most 150 | 128.5 | 128.5 | 128.5 | met, schematic with the SAR in d_cosim |
-| lowpass_tt, 50 kHz over 1.5 MHz tone (dB) | 17 to 21 | 19.86 | | | met, schematic |
-| lowpass (dB) | 17 to 21 | 19.86 | 19.67 | 20.33 | met, schematic |
-| peaking (dB) | at most 0.5 | 0 | 0 | 0 | met, schematic (Q 0.71, 0.70 and 0.72) |
-| bias_startup (us) | at most 30 | 19.1 | 22.7 | 14.8 | met, schematic |
+| fc_cal, cutoff after calibration (% from 500 kHz) | at most 4 | 0.70 | 1.73 | 0.76 | met, extracted core, `whole` |
+| fc_cal_stretch | at most 2 | 0.70 | 1.73 | 0.76 | met, extracted core, `whole` |
+| fc_cal_range (worst of four points, %) | at most 4 | 1.92 | 1.73 | 1.79 | met, extracted core, `whole` |
+| fc_mismatch (% worst of 30 samples) | at most 6 | 4.49 | | | met, schematic, `mismatch` at tt |
+| fc_frozen, 27 C code over -40 to 105 C (%) | at most 8 | 1.04 | 1.83 | 1.79 | met, extracted core, `frozen` |
+| noise, 100 Hz to 1 MHz (uVrms) | at most 250 | 95.8 | 81.1 | 114.5 | met, extracted core, `noise` |
+| thd, 50 mV at 50 kHz (dBc) | at most -40 | -64.9 | -64.5 | -65.0 | met, extracted core, `thd` |
+| idd_idle, calibration idle (uA) | at most 12 | 10.0 | | | met, extracted core, `whole`, tt only |
+| t_ready, ramp to final code (us) | at most 150 | 128.5 | 128.5 | 128.5 | met, `whole` with the SAR in d_cosim |
+| lowpass_tt, 50 kHz over 1.5 MHz tone (dB) | 17 to 21 | 20.19 | | | met, extracted core, `whole` |
+| lowpass (dB) | 17 to 21 | 20.19 | 20.14 | 20.49 | met, extracted core, `whole` |
+| peaking (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted core, `ac` (Q 0.708, 0.703, 0.712) |
+| core_peaking, drawn core alone (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted, `core` in signoff/biquad.toml (Q 0.709, 0.702, 0.715) |
+| bias_startup (us) | at most 30 | 24.9 | 28.8 | 12.1 | met, schematic, `startup` |
+| bias_loop_pm (degrees) | at least 60 | 75.7 | 78.9 | 76.3 | met, schematic, `bias_loop` |
 | model_fc (%) | at most 3 | | | | pending, no model yet |
-| sar_bench (failures) | 0 | 0 | | | met, RTL in Icarus |
+| sar_bench (failures) | 0 | 0 | | | met, RTL in Icarus, `sar_tb` |
 | sar_setup, sar_hold, sar_route | slack >= 0, no violation | | | | pending, no flow script yet |
 
-The whole bench calibrates to code 14 at tt, 29 at slow and 2 at fast, each
-equal to the code whose AC cutoff lies nearest 500 kHz. Untrimmed (code 14),
-the cutoff is 501.6 kHz at tt, 402.3 kHz at slow and 628.3 kHz at fast. The
-supply current with the calibration idle is 8.3 uA at slow and 13.1 uA at
-fast, where no row holds it. One whole-bench run at tt takes about 4 minutes
-of CPU (`make cal`), and the sign-off run takes 4 minutes on 8 cores (25
-minutes of CPU). The whole CI job (.ci/run on a fresh clone: pytest, the
-sign-off run and the block benches at three corners) took 9.5 minutes on 8
-cores and 30 minutes of CPU.
+The whole bench calibrates to code 14 at tt, 25 at slow and 5 at fast. Over
+the fifteen points of fc_cal and fc_cal_range the code lands on the code whose
+AC cutoff lies nearest 500 kHz at eight points and one code beside it at the
+other seven, with codes from 5 to 27, so at least four codes stay spare at each
+end. Untrimmed (code 14) the cutoff is 496.5 kHz at tt, 398.0 kHz at slow and
+629.0 kHz at fast. The supply current with the calibration idle is 8.3 uA at
+slow and 13.3 uA at fast, and up to 15.7 uA at ss, 105 C, where no row holds
+it. The mismatch bench gives a gm ratio sigma of 1.11% between gm1 in the
+biquad and the replica's cell, and a comparator offset sigma of 0.62 mV. noise
+and thd run at the code whose AC cutoff lies nearest 500 kHz, which is the
+calibrated code at tt and fast and one code above it at slow.
+
+CI_TIME
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
 prints that list. Design failures and their fixes are kept in
 doc/failures.rst, and the review findings with the runs that cover them in
 doc/design_review.rst.
 
+### 1.1 Crossings
+
+`make -j6 crossings` runs each block's shortest bench and the whole bench at
+the corners that the specification's ranges allow beyond the three above,
+outside CI, on the schematic blocks with the extracted core in the whole
+bench (benches/crossings.toml). Each corner writes build/crossings/CORNER.log.
+The last run gave the following figures.
+
+CROSSINGS_TABLE
+
 ## 2. Running
 
 The tools are those of the machine image: ngspice 45 with the kit's OSDI
-models and the d_cosim code model, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line
-of `SIGNOFF PASS` from `signoff` is signed off. The Python packages are in
-requirements.txt.
+models and the d_cosim code model, Icarus Verilog, KLayout with its Python
+module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
+sign-off command, which runs the kit's DRC, LVS and extraction on the drawn
+core. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The
+Python packages are in requirements.txt.
 
 Set up and calibrate the whole circuit at typical (prints the calibrated
 code and cutoff):
 
 ```
 python3 -m pip install -r requirements.txt
+make layout
 make cal
 ```
 
-Run the tests and the sign-off:
+Run the tests and the sign-off (this is the command that CI runs):
 
 ```
 make test
 ```
 
-`make test` runs pytest on the measurement and sizing code, then
-`signoff run signoff/namur_lowpass.toml`, then the block benches at the three
-corners (`make blocks`), which print every saturation margin. The design is
-not signed off yet: the sign-off run ends in `SIGNOFF OPEN`, because the
-items in signoff/pending are still open. Other targets:
+`make test` runs pytest on the measurement, sizing, device-range, rule and
+mismatch code, draws the core and runs the project's own layout rules on it
+(`make rules`), then `signoff run signoff/namur_lowpass.toml` and
+`signoff run signoff/biquad.toml`, then the block benches at the three corners
+(`make blocks`), which print every saturation margin. The design is not
+signed off yet: the sign-off runs end in `SIGNOFF OPEN`, because the items in
+signoff/pending are still open. Other targets are listed below.
 
 | target | does |
 |---|---|
 | `make size` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos, fits, and the geometric program, with a table of model against simulation |
 | `make sim CORNER=slow TEMP=105` | every bench at one corner through `signoff sim` (`BENCH=whole` for one) |
 | `make cal` | the whole bench at tt |
+| `make layout` | draws the biquad core into build/gds/biquad.gds and writes doc/biquad_layout.png |
+| `make rules` | LU.b and the wide-metal spacing rules measured on the drawn core by layout/rules.py |
+| `make blocks` | the block benches at tt, slow and fast, four at a time |
+| `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
 
-## 3. Sizing
+## 3. Drawn core
+
+The biquad core (both gm cells with their tails and switches, C1 and C2) is
+drawn by layout/biquad.py from the kit's PCells in KLayout, with explicit
+wires and no router. Pairs and mirrors are common-centroid with dummies, and
+C1 and C2 are 31 and 14 units of one cap_cmim array (11.21 um units) with a
+dummy ring, placed point-symmetric so that both centroids coincide. The core
+measures 156.4 by 152.6 um. signoff/biquad.toml runs the kit's DRC and LVS
+and the `core` bench on its extraction, and signoff/namur_lowpass.toml takes
+the extracted core into every whole-circuit bench. layout/rules.py measures
+LU.b (N+ outside a well within 20 um of a contacted substrate tie) and the
+wide-metal spacing rules on the drawing; its tests use small drawn cases in
+tests/cases/layout/.
+
+![drawn biquad core](doc/biquad_layout.png)
+
+Figure: drawn biquad core (doc/biquad_layout.png), generated by `make layout`
+from layout/biquad.py.
+
+## 4. Sizing
 
 `make size` sweeps sg13_lv_nmos and sg13_lv_pmos at typical over length,
 gate voltage, drain voltage and source-bulk voltage, fits monomial models of
@@ -144,7 +191,9 @@ the pair's drain and the diode's wiring included (``gm_cell`` bench, fm of
 9.3 MHz at tt). The cells' devices and the reason for each size are given
 beside each device in cells/.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
+
+The repository holds the following folders.
 
 | folder | contents |
 |---|---|
@@ -153,5 +202,6 @@ beside each device in cells/.
 | benches/ | ngspice decks, the whole-circuit bench scripts and the SAR testbench |
 | sizing/ | `make size` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the drawn biquad core (biquad.py) and the project's own layout rules (rules.py) |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 | doc/ | design review table and design notes |
