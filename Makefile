@@ -41,6 +41,15 @@ block-%:
 
 # shortest bench of each block and the whole circuit at the crossings
 # Outside CI. Each corner writes build/crossings/CORNER.log; run with -j.
+# The whole bench runs at each corner's own supply and temperature only;
+# without --at it would also run the four fc_cal_range points.
+CROSSING_AT_ss_hot     := --at temp=105 --at vdd=1.08
+CROSSING_AT_ff_hot_low := --at temp=105 --at vdd=1.08
+CROSSING_AT_ff_cold    := --at temp=-40 --at vdd=1.32
+CROSSING_AT_ss_bcs     := --at temp=-40 --at vdd=1.08
+CROSSING_AT_ff_wcs     := --at temp=105 --at vdd=1.32
+CROSSING_AT_ff_wcs_low := --at temp=105 --at vdd=1.08
+
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
@@ -51,7 +60,7 @@ crossing-%:
 			--out build/crossings/$*-$$bench >> build/crossings/$*.log 2>&1 \
 			|| echo "$$bench $*: FAILED" >> build/crossings/$*.log; \
 	done
-	@signoff sim benches/crossings.toml whole --corner $* \
+	@signoff sim benches/crossings.toml whole --corner $* $(CROSSING_AT_$*) \
 		--out build/crossings/$*-whole >> build/crossings/$*.log 2>&1 \
 		|| echo "whole $*: FAILED" >> build/crossings/$*.log
 	@grep -h "^[a-z_]* $*:" build/crossings/$*.log

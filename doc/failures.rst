@@ -158,12 +158,31 @@ which is not explained yet. Still open.
 In the inta state the cell output rails and its current reaches r_hi. The
 bench reads the taps from the transient late in inta.
 
-**The 5 mV offset case misses at slow.** With a 0.9 uA tail fixture the
-decision moved by -0.13% and -0.39% of Vth at tt and slow against 0.1%. At
-the design current of 2.17 uA it moves by -0.096% at tt, -0.32% at slow and
-+0.015% at fast (``replica`` bench). The cell's large-signal current changes with
-a threshold shift, which the two-phase integration does not cancel (a DC copy
-of the cell with the same shift predicts most of it). Still open.
+**The 5 mV offset case misses at slow.** With a 5 mV threshold shift on one
+pair device the decision moves by -0.16% of Vth at tt, -0.47% at slow and
+-0.06% at fast against 0.1% (``replica`` bench, offset_shift_pct, with the
+threshold split of section 1.9). Most of it is error in the two capacitors'
+start levels, not in the ramps: start_shift_mv is -0.155 mV at tt and
+-0.447 mV at slow out of -0.210 and -0.596 mV. Read from the bench's own
+transient, neither start level has settled when its switch opens. CA settles
+with 0.53 us at tt and 0.64 us at slow, because CB hangs on the same divider
+during rst and CA's step carries the previous trial's end level, which moves
+about 32 mV with the offset. CB has only the 1 us of join to take up the
+cell's offset current on rm. The DC cancellation itself holds (equal tap
+resistance of 24.1 kohm at rlo and rm, equal offset current at both levels),
+and the two start errors have opposite signs.
+
+1. CB was kept off rm during rst. The start-level error fell about three
+   times (-0.143 mV at slow), but CB then recharged from rm at the start of
+   inta while CA integrated, and through the 250 ohm difference between vp's
+   and vn's coupling to rm that added an offset-dependent error of its own:
+   -0.180% at tt and -0.352% at slow, with swing_err_pct moved by -0.16% at
+   slow. Not kept.
+
+Two directions are not tried yet: parking the cell as a follower on the tap
+during rst, join and compare, so that no cell current reaches the taps, and a
+reset that sets CA to a fixed level before rlo so that its step forgets the
+previous trial. Still open.
 
 **The swing reads 10 to 16% above 12 T gm Vs / CA.** The gm cell's output
 resistance is about 5 MOhm, not the 100 MOhm that the budget assumed. A

@@ -74,7 +74,7 @@ biquad and the replica's cell, and a comparator offset sigma of 0.62 mV. noise
 and thd run at the code whose AC cutoff lies nearest 500 kHz, which is the
 calibrated code at tt and fast and one code above it at slow.
 
-CI_TIME
+The whole CI job has not been timed on a fresh clone with these benches yet.
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
 prints that list. Design failures and their fixes are kept in
@@ -89,7 +89,19 @@ outside CI, on the schematic blocks with the extracted core in the whole
 bench (benches/crossings.toml). Each corner writes build/crossings/CORNER.log.
 The last run gave the following figures.
 
-CROSSINGS_TABLE
+| corner | code (ideal) | spare low, high | fc_err_pct | reject_db | result |
+|---|---|---|---|---|---|
+| ss, 1.08 V, 105 C, wcs | 27 (27) | 27, 4 | 0.38 | 19.94 | rows met; idle current 15.7 uA (the 12 uA row holds at tt only) |
+| ff, 1.08 V, 105 C, bcs | 6 (6) | 6, 25 | 0.65 | 20.22 | rows met; idle current 13.3 uA |
+| ff, 1.32 V, -40 C, bcs | 5 (6) | 5, 26 | 1.79 | 20.66 | rows met |
+| ss, 1.08 V, -40 C, bcs | 7 (8) | 7, 24 | 1.86 | 20.46 | rows met |
+| ff, 1.32 V, 105 C, wcs | 22 (23) | 22, 9 | 1.58 | 20.35 | rows met; idle current 14.7 uA |
+| ff, 1.08 V, 105 C, wcs | 24 (24) | 24, 7 | 0.24 | 20.09 | rows met; idle current 14.9 uA |
+
+The block benches at the same corners print every margin. At ss, 1.08 V,
+105 C the gm cells' tail (M5A) reads VDS - VDSAT 0.11 V short of 4 U_T in the
+biquad bench, and bias_startup reads 27.4 us (limit 30 us). make prints
+FAILED for a corner where a row misses, here the idle current.
 
 ## 2. Running
 
