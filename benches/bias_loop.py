@@ -47,11 +47,8 @@ RH   sh half  1k
 * ----------------------------------------------------------------------------
 * Core under test and the cell itself
 * ----------------------------------------------------------------------------
-* The break needs g split inside the block, so bias_open is made from the
-* bias cell of the netlist under test, with M3's source and M4's drain (gd)
-* parted from the gates of M1, M2 and M2B (g). The cell itself runs beside it
-* at the same code and loads, and copy_g_err_mv shows that the copy sits at
-* the cell's operating point.
+* The cell itself runs beside bias_open at the same code and loads, and
+* copy_g_err_mv shows that the copy sits at the cell's operating point.
 Xopen trim4 trim3 trim2 trim1 trim0 half vbn_o vbs_o vdd vss g gd bias_open
 Xdut  trim4 trim3 trim2 trim1 trim0 half vbn   vbs   vdd vss bias
 
