@@ -341,3 +341,10 @@ Three attempts were made.
    or else cost area that the drawn core does not have.
 
 The row stays in signoff/pending.
+
+**The tail M5A is short of 4 U_T at ss, 1.08 V, 105 C.** At that crossing the
+calibration takes code 27, so the tail carries its largest current at the
+lowest supply, and M5A reads VDS - VDSAT 0.11 V short of 4 U_T (``make
+crossings``, biquad bench at ss_hot). The tail is the 10/4 um stack above; no
+attempt has been made at this corner yet, and it stands in the
+saturation_margins row of signoff/pending.
