@@ -74,7 +74,9 @@ biquad and the replica's cell, and a comparator offset sigma of 0.62 mV. noise
 and thd run at the code whose AC cutoff lies nearest 500 kHz, which is the
 calibrated code at tt and fast and one code above it at slow.
 
-The whole CI job has not been timed on a fresh clone with these benches yet.
+On a fresh clone with an empty HOME, `.ci/run` took 851 s of wall time and
+88 minutes of CPU on 8 cores, against the 30 minutes that CI aims at. The
+sign-off of the whole circuit took 742 s of it.
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
 prints that list. Design failures and their fixes are kept in
