@@ -12,7 +12,7 @@ SHORTEST  := $(BLOCKS) startup bias_loop
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules
+.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules datasheet
 
 # sweeps, fits and the geometric program
 size:
@@ -70,6 +70,20 @@ layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad.py \
 		-rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+
+# datasheet curves from the whole, frozen and noise benches at the corners
+# Outside CI. Each run writes build/datasheet/BENCH-CORNER.
+DATASHEET_RUNS := $(foreach bench,whole frozen noise,$(addprefix datasheet-$(bench)-,tt slow fast))
+
+datasheet: layout
+	@$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS)
+	$(PYTHON) doc/datasheet.py build/datasheet
+
+datasheet-%:
+	@mkdir -p build
+	@signoff sim $(CONFIG) $(firstword $(subst -, ,$*)) --corner $(lastword $(subst -, ,$*)) \
+		--out build/datasheet/$* > build/datasheet-$*.log 2>&1 \
+		|| { echo "$*: FAILED, see build/datasheet-$*.log"; exit 1; }
 
 # the project's own LU.b and wide-metal spacing check on the drawn core
 rules: layout

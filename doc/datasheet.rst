@@ -1,0 +1,263 @@
+=============================================================
+namur_lowpass: 500 kHz Gm-C anti-alias filter, IHP SG13G2
+=============================================================
+
+1. Description
+==============
+
+namur_lowpass is a second-order Butterworth low-pass filter with a cutoff of
+500 kHz for the sensor channel of an industrial transmitter. It draws about
+10 uA from a 1.2 V supply. Two subthreshold Gm cells and two MIM capacitors
+form a two-integrator biquad, and an NMOS source follower drives up to 2 pF.
+
+The cutoff is gm/C. A constant-gm beta-multiplier bias ties gm to one rppd
+resistor, so that only R, C and device ratios move the cutoff over supply and
+temperature. At power-up a replica Gm-C integrator, a StrongARM comparator
+and a 5-bit successive-approximation register compare gm/C against the 1 MHz
+system clock and trim the bias current. The calibration circuits then power
+down, and the code holds until the next reset.
+
+The block diagram below shows the signal path on the left and the
+calibration loop on the right.
+
+::
+
+             vref                          clk  rst_n
+              |                             |     |
+       +------v------+  taps  +---------+  +v-----v-----+
+       | rppd divider|------->| replica |->| comparator |--> sar_cal
+       +-------------+        | gm, CA, |  +------------+       |
+                              | CB      |<------ phases ---------+ trim, half,
+                              +----^----+                        | pd, done
+                                   | vbn (trimmed)               v
+  in -->+--------------------+     |                      +-------------+
+        | biquad: gm1, C1,   |<----+----------------------| bias: beta  |
+        | gm2, C2            |                            | multiplier, |
+        +---------+----------+                            | start-up,   |
+                  | x                                     | trim DAC    |
+             +----v-----+                                 +------+------+
+             | follower |<----------------- vbs (RC filtered) ---+
+             +----+-----+
+                  v out (2 pF)
+
+2. Pins
+=======
+
+The pins of the filter with its calibration logic are listed below.
+
+======  =========  =============================================================
+Pin     Direction  Function
+======  =========  =============================================================
+in      input      filter input, common mode 0.7 V
+out     output     filter output, follower source, up to 2 pF
+vref    input      reference for the calibration divider, 0.9 V nominal
+clk     input      1 MHz calibration clock
+rst_n   input      active-low reset; calibration starts when it is released
+done    output     high once the trim code is set
+vdd     supply     1.08 to 1.32 V
+vss     supply     ground
+======  =========  =============================================================
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold under the following conditions.
+
+=========================  ========  ========  ========  =====
+Parameter                  Min       Typ       Max       Unit
+=========================  ========  ========  ========  =====
+Supply voltage             1.08      1.2       1.32      V
+Junction temperature       -40       27        105       C
+Input common mode                    0.7                 V
+Load capacitance                               2         pF
+Clock frequency                      1                   MHz
+Reference vref             0.873     0.9       0.927     V
+=========================  ========  ========  ========  =====
+
+The process corners are tt, slow (ss devices with the wcs resistor and
+capacitor corners, 1.08 V, -40 C) and fast (ff with bcs passives, 1.32 V,
+105 C). The crossings add ss at 105 C and 1.08 V, ff at 1.08 V and 105 C, ff
+at -40 C, and the passives crossed against the devices (ss with bcs, ff with
+wcs).
+
+4. Electrical characteristics
+=============================
+
+The following table gives each figure over the corners, and over the supply
+and temperature points and crossings where the run covers them. The source
+column says whether the figure comes from the schematic, from the extracted
+core (the drawn biquad, with the other blocks as schematics) or from the
+model. The runs are listed in section 4.1.
+
+===================================  =======  =======  =======  ======  ==========  ====
+Parameter                            Min      Typ      Max      Unit    Source      Run
+===================================  =======  =======  =======  ======  ==========  ====
+Cutoff after calibration             490.7    496.5    509.6    kHz     extracted   A, C
+Cutoff error after calibration                0.70     1.92     %       extracted   A, C
+Cutoff error, 30 mismatch samples             2.12     4.49     %       schematic   B
+Cutoff error, code frozen at 27 C             1.04     1.83     %       extracted   D
+Calibrated code                      5        14       27               extracted   A, C
+Cutoff step per code (tt)                     11.3              kHz     extracted   A
+Quality factor Q                     0.703    0.708    0.712            extracted   E
+Peaking above the 1 kHz gain                  0        0        dB      extracted   E
+Gain at 1 kHz                        -1.30    -1.28    -1.26    dB      schematic   F
+Rejection, 1.5 MHz against 50 kHz    19.70    20.19    20.66    dB      extracted   A, C
+Output noise, 100 Hz to 1 MHz        81.1     95.8     114.5    uVrms   extracted   G
+THD, 50 mV peak at 50 kHz            -65.0    -64.9    -64.5    dBc     extracted   H
+Supply current, calibration idle     6.80     10.0     15.7     uA      extracted   A, C
+Supply current during calibration    9.9      12.3     17.9     uA      extracted   A, I
+Reset release to done                         116.5             us      extracted   A
+Supply ramp start to done                     128.5             us      extracted   A
+Bias start-up to within 2%           12.1     24.9     28.8     us      schematic   J
+Bias loop phase margin               65.2     75.7     78.9     deg     schematic   K, C
+===================================  =======  =======  =======  ======  ==========  ====
+
+Typical values are at tt, 1.2 V, 27 C. The mismatch figures are the mean and
+the worst of 30 fixed-seed samples at tt. The THD and noise rows are taken
+at the code whose AC cutoff lies nearest 500 kHz, which is the calibrated
+code at tt and fast and one code above it at slow. Noise is the .noise
+analysis of the filter with the calibration idle, since ngspice has no
+periodic noise analysis.
+
+The supply current is not held by a row at the hot points. It rises to
+13 to 16 uA at 105 C, where the trim sets a larger tail current to keep gm.
+
+4.1 Runs
+--------
+
+The figures above come from the following runs.
+
+===  ===========================================================================
+Run  Command and points
+===  ===========================================================================
+A    ``make test`` in CI (``signoff run signoff/namur_lowpass.toml``), bench whole
+     at tt, slow and fast, each at -40 and 105 C and 1.08 and 1.32 V
+B    the same run, bench mismatch, tt
+C    ``make -j6 crossings``, bench whole and the block benches at the six
+     crossings
+D    the same run as A, bench frozen, tt, slow and fast
+E    the same run as A, bench ac at the reset code, tt, slow and fast
+F    ``make blocks``, bench biquad, tt, slow and fast
+G    the same run as A, bench noise, tt, slow and fast
+H    the same run as A, bench thd, tt, slow and fast
+I    ``make datasheet``, from the table of the whole bench, mean supply current
+     from the reset's release to done
+J    the same run as A, bench startup, tt, slow and fast
+K    the same run as A, bench bias_loop, tt, slow and fast
+===  ===========================================================================
+
+5. Calibration sequence
+=======================
+
+The calibration starts when rst_n is released, with the supply and the clock
+running. The bias settles for 32 clock periods at code 14. Five trials then
+decide the code from the most significant bit down, one trial of 17 clock
+periods for each bit. The register holds its result, done is asserted, pd
+powers down the replica, the comparator and the divider, and the clock is
+gated off. The half-unit current cell is off during the trials and on
+afterwards, which rounds the truncated search result to the nearest code.
+
+The slots of one trial are given below, in clock periods.
+
+========  =========  ===========================================================
+Slot      Periods    Action
+========  =========  ===========================================================
+rst       3          inputs shorted to the common-mode tap, CA and CB reset
+                     from the divider
+inta      6          the replica integrates +Vs (10 mV) into CA
+join      1          the replica's output leaves CA and is parked on the divider
+intb      6          the replica integrates -Vs into CB, and CI steps CA by the
+                     threshold's share
+strobe    1          the comparator compares CA with CB, and the bit is cleared
+                     if gm is above its target
+========  =========  ===========================================================
+
+The whole sequence takes 32 + 5 x 17 = 117 clock periods. In the whole bench
+the supply ramps in 10 us, rst_n is released at 12 us, and done rises at
+128.5 us at every corner (run A).
+
+6. Power-down
+=============
+
+Once done is asserted, pd stays high and the replica, the comparator and the
+reference divider draw no current. While rst_n is low pd is also high, so the
+calibration circuits are off in reset. The filter, the follower and the bias
+have no power-down and stay on, with the trim code held by the logic.
+
+7. Area
+=======
+
+The biquad core is drawn (section 9). The other blocks are not drawn yet, so
+their areas are estimates. Each is the sum of its gate, resistor and
+capacitor areas, times the ratio of the drawn core's area to the same sum
+for the core (3.91). That ratio is high because of the core's dummy
+capacitor ring and its common-centroid pairs, so the estimates are on the
+large side for blocks dominated by capacitors.
+
+==========  ===========  ============================================
+Block       Area (um2)   Source
+==========  ===========  ============================================
+biquad      23 873       drawn, layout/biquad.py (``make layout``)
+bias        81 677       estimate; the 25 pF vbs filter dominates
+replica     69 462       estimate; CA, CB and CI dominate
+comparator  1 085        estimate
+follower    329          estimate
+==========  ===========  ============================================
+
+The estimates are printed by ``python3 doc/datasheet.py`` (``make
+datasheet``). The logic's area is given in section 10.
+
+8. Untrimmed cutoff spread
+==========================
+
+The cutoff at the reset code 14, before calibration, spreads as shown below
+(whole bench, extracted core, runs A and C). The trim range, from code 0 to
+code 31, is given beside it.
+
+=================================  ==============  ===========  ============
+Point                              Untrimmed kHz   Code 0 kHz   Code 31 kHz
+=================================  ==============  ===========  ============
+tt, 1.2 V, 27 C                    496.5           312.5        662.7
+tt, 1.08 V, 105 C                  489.3
+tt, 1.32 V, -40 C                  503.7
+slow (ss, wcs, 1.08 V, -40 C)      398.0
+ss, wcs, 1.08 V, 105 C             397.5           253.4        524.8
+ss, bcs, 1.08 V, -40 C             591.9           370.7        793.2
+fast (ff, bcs, 1.32 V, 105 C)      629.0
+ff, bcs, 1.32 V, -40 C             634.2           396.6        850.5
+ff, bcs, 1.08 V, 105 C             616.4           400.4        807.0
+ff, wcs, 1.32 V, 105 C             423.6           271.3        560.7
+ff, wcs, 1.08 V, 105 C             416.0           267.1        549.6
+=================================  ==============  ===========  ============
+
+The untrimmed cutoff therefore spans 397.5 to 634.2 kHz, or -20.5% to +26.8%
+of 500 kHz. At every point the trim range holds 500 kHz with at least four
+codes to spare.
+
+9. Typical curves
+=================
+
+The curves are drawn by doc/datasheet.py from the run folders of the whole,
+frozen and noise benches. ``make datasheet`` runs those benches at tt, slow
+and fast and draws them. The plots committed here were drawn from the run
+folders of run A.
+
+.. figure:: response.png
+
+   Magnitude response at the calibrated code.
+
+.. figure:: cutoff_code.png
+
+   Cutoff against the trim code, with 500 kHz and the 4% band.
+
+.. figure:: frozen.png
+
+   Cutoff with the code of a 27 C calibration at -40, 27 and 105 C.
+
+.. figure:: noise.png
+
+   Output noise density at the calibrated code.
+
+.. figure:: biquad_layout.png
+
+   The drawn biquad core, 156.4 x 152.6 um (``make layout``).
