@@ -41,18 +41,17 @@ block-%:
 
 # shortest bench of each block and the whole circuit at the crossings
 # Outside CI. Each corner writes build/crossings/CORNER.log; run with -j.
-# The whole bench runs at each corner's own supply and temperature only;
-# without --at it would also run the four fc_cal_range points.
-CROSSING_AT_ss_hot     := --at temp=105 --at vdd=1.08
-CROSSING_AT_ff_hot_low := --at temp=105 --at vdd=1.08
-CROSSING_AT_ff_cold    := --at temp=-40 --at vdd=1.32
-CROSSING_AT_ss_bcs     := --at temp=-40 --at vdd=1.08
-CROSSING_AT_ff_wcs     := --at temp=105 --at vdd=1.32
-CROSSING_AT_ff_wcs_low := --at temp=105 --at vdd=1.08
+# The whole bench runs at each corner's own supply and temperature only,
+# read from benches/crossings.toml; without --at it would also run the four
+# fc_cal_range points.
+crossing_at = $(shell $(PYTHON) -c 'import tomllib; \
+	corner = {c["name"]: c for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]}["$(1)"]; \
+	print("--at temp=%s --at vdd=%s" % (corner["temp"], corner["vdd"]))')
 
 crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
+	@test -n "$(call crossing_at,$*)" || { echo "$*: no such corner in benches/crossings.toml"; exit 1; }
 	@mkdir -p build/crossings
 	@rm -f build/crossings/$*.log
 	@for bench in $(SHORTEST); do \
@@ -60,7 +59,7 @@ crossing-%:
 			--out build/crossings/$*-$$bench >> build/crossings/$*.log 2>&1 \
 			|| echo "$$bench $*: FAILED" >> build/crossings/$*.log; \
 	done
-	@signoff sim benches/crossings.toml whole --corner $* $(CROSSING_AT_$*) \
+	@signoff sim benches/crossings.toml whole --corner $* $(call crossing_at,$*) \
 		--out build/crossings/$*-whole >> build/crossings/$*.log 2>&1 \
 		|| echo "whole $*: FAILED" >> build/crossings/$*.log
 	@grep -h "^[a-z_]* $*:" build/crossings/$*.log
