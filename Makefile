@@ -12,7 +12,7 @@ SHORTEST  := $(BLOCKS) startup bias_loop
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules
+.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules flow
 
 # sweeps, fits and the geometric program
 size:
@@ -64,6 +64,10 @@ crossing-%:
 		--out build/crossings/$*-whole >> build/crossings/$*.log 2>&1 \
 		|| echo "whole $*: FAILED" >> build/crossings/$*.log
 	@grep -h "^[a-z_]* $*:" build/crossings/$*.log
+
+# calibration logic through the stock OpenROAD flow, in build/sar_flow
+flow:
+	$(PYTHON) flow/sar_flow.py
 
 # drawn core and its picture
 layout:

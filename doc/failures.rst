@@ -348,3 +348,13 @@ lowest supply, and M5A reads VDS - VDSAT 0.11 V short of 4 U_T (``make
 crossings``, biquad bench at ss_hot). The tail is the 10/4 um stack above; no
 attempt has been made at this corner yet, and it stands in the
 saturation_margins row of signoff/pending.
+
+1.10 Logic flow
+---------------
+
+**The final report's hook stopped, and the rerun skipped it.** OpenSTA's
+report_units takes no output redirection (STA-0564), so the stage's hook
+failed. make kept the stage's log and treated the stage as done on the next
+run, which then had no slack reports. The hook now writes through
+sta::redirect_file_begin, and flow/sar_flow.py empties its work folder before
+every run.

@@ -40,14 +40,15 @@ module sar_cal #(
     logic       gated_clk;
 
     // clock gate
-    // The latch is open while clk is low, so the enable cannot glitch the
-    // gated clock. It closes once done is set and opens again in reset, so a
-    // reset held from power-up still sees clock edges.
-    always_latch begin
-        if (!clk) clock_enable = (state != FINISHED) || !rst_n;
-    end
+    // The clock stops once done is set and runs again in reset, so a reset
+    // held from power-up still sees clock edges.
+    assign clock_enable = (state != FINISHED) || !rst_n;
 
-    assign gated_clk = clk & clock_enable;
+    sar_clock_gate clock_gate (
+        .clk       (clk),
+        .enable    (clock_enable),
+        .gated_clk (gated_clk)
+    );
 
     // sequence
     always_ff @(posedge gated_clk or negedge rst_n) begin
@@ -102,5 +103,35 @@ module sar_cal #(
         pd      = (state == FINISHED) || !rst_n;
         done    = (state == FINISHED);
     end
+
+endmodule
+
+// ----------------------------------------------------------------------------
+// Clock gate
+// ----------------------------------------------------------------------------
+// Synthesis takes the kit's integrated clock gate, which the flow can time.
+// Icarus has no kit cell models, so it runs the same latch and AND. The latch
+// is open while clk is low, so the enable cannot glitch the gated clock.
+module sar_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 cell (
+        .CLK  (clk),
+        .GATE (enable),
+        .GCLK (gated_clk)
+    );
+`else
+    logic latched;
+
+    always_latch begin
+        if (!clk) latched = enable;
+    end
+
+    assign gated_clk = clk & latched;
+`endif
 
 endmodule
