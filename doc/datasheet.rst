@@ -205,7 +205,8 @@ follower    329          estimate
 ==========  ===========  ============================================
 
 The estimates are printed by ``python3 doc/datasheet.py`` (``make
-datasheet``). The logic's area is given in section 10.
+datasheet``). The routed calibration logic takes 121 x 121 um with its power
+ring (section 10). The total is about 0.19 mm2, with 0.024 mm2 drawn.
 
 8. Untrimmed cutoff spread
 ==========================
@@ -261,3 +262,27 @@ folders of run A.
 .. figure:: biquad_layout.png
 
    The drawn biquad core, 156.4 x 152.6 um (``make layout``).
+
+10. Calibration logic
+=====================
+
+sar_cal is synthesised on sg13g2_stdcell and taken through the kit's stock
+OpenROAD flow (``make flow``, or bench sar_flow in run A). Its clock gate is
+the kit's integrated clock gate sg13g2_lgcp_1, so the clock stops once done
+is asserted. The routed block has the following figures, with a 5% derate at
+the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners.
+
+=================================  ==========  =====
+Figure                             Value       Unit
+=================================  ==========  =====
+Worst setup slack                  598.8       ns
+Worst hold slack                   0.172       ns
+Detailed-routing violations        0
+Standard-cell area                 2 411       um2
+Block size with power ring         121 x 121   um
+Cells besides fill                 164
+=================================  ==========  =====
+
+The worst setup path runs from rst_n to pd within port budgets of 200 ns at
+the inputs and outputs, so the setup slack mostly reflects those budgets.
+The figures are from ``signoff sim signoff/namur_lowpass.toml sar_flow``.
