@@ -1,0 +1,479 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model.py : Verilog-A model parameters and its cutoff against transistors
+# ----------------------------------------------------------------------------
+import math
+import subprocess
+
+import numpy as np
+
+import lowpass_bench as bench
+import measure
+import model_fit
+
+MODEL_SOURCE = bench.ROOT / "model" / "namur_lowpass.va"
+COMPARED_CODES = [0, bench.TYPICAL_CODE, bench.CODES - 1]
+LAW_POINTS = 7
+LAW_SPAN = (0.8, 1.25)
+CORE_FREQUENCIES = [100e3, 300e3, 500e3]
+NOISE_BAND = (100.0, 1e6)
+LOAD_F = 2e-12
+OUTPUT_WIRE_F = 10e-15
+
+# The bench of every block loads vbn with the three tails (gm1, gm2 and the
+# replica's cell) and vbs with the follower, as the top level does.
+CELL_NAMES = ["gm1", "gm2", "rep"]
+
+
+class Parameters(dict):
+    """Model parameters by the names of the Verilog-A modules."""
+
+
+# ----------------------------------------------------------------------------
+# Model compile
+# ----------------------------------------------------------------------------
+def compile_model(corner):
+    target = corner.folder / "namur_lowpass.osdi"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        result = subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(target)],
+                                capture_output=True, text=True, timeout=300)
+    except FileNotFoundError as error:
+        raise bench.BenchError("openvaf is not on PATH") from error
+    if result.returncode != 0 or not target.exists():
+        raise bench.BenchError(f"openvaf failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return target
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+def header(corner, title):
+    return "\n".join([
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        ".option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 rshunt=1e12",
+        "",
+    ])
+
+
+def code_voltages(corner, code, half=1):
+    bits = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)] + [half]
+    return dict(zip(["t4", "t3", "t2", "t1", "t0", "th"], (bit * corner.vdd for bit in bits)))
+
+
+def bias_block(corner, code, half=1):
+    """Bias cell driven at a code through 1 kOhm, with its line loads: the
+    three tails as gm cells with their outputs held at the common mode, and
+    the follower with its load."""
+    lines = [f"vdd vdd 0 dc {corner.vdd:g}"]
+    for name, level in code_voltages(corner, code, half).items():
+        lines += [f"v{name} {name}_src 0 dc {level:g}", f"r{name} {name}_src {name} 1k"]
+    lines += [
+        "xbias t4 t3 t2 t1 t0 th vbn vbs vdd 0 bias",
+        "xcw_vbn vbn 0 cparasitic c=40f",
+        "xcw_vbs vbs 0 cparasitic c=15f",
+    ]
+    return lines
+
+
+def cell_loads(corner):
+    lines = [f"vcm cm 0 dc {corner.vcm:g}"]
+    for name in CELL_NAMES:
+        lines += [
+            f"vdd_{name} vdd_{name} vdd dc 0",
+            f"vo_{name} o_{name} cm dc 0",
+            f"x{name} cm cm o_{name} vbn vdd_{name} vdd_{name} 0 gm_cell",
+        ]
+    lines += [
+        f"vfi fi 0 dc {corner.vcm:g}",
+        "rfi fi fin 1k",
+        "xfol fin fout vbs vdd 0 follower",
+        f"cload fout 0 {LOAD_F:g}",
+    ]
+    return lines
+
+
+def keep(name):
+    """Control line that appends a vector's value to the deck's values file.
+    ngspice's notes on stderr can split a line of the log, so figures are
+    read from this file instead."""
+    return f"echo \"{name} = $&{name}\" >> values.txt"
+
+
+def run_deck(corner, deck, name):
+    """Run a deck and return the values it kept."""
+    values = corner.folder / "values.txt"
+    values.unlink(missing_ok=True)
+    bench.run_ngspice(corner, deck, name)
+    try:
+        return values.read_text()
+    except OSError as error:
+        raise bench.BenchError(f"{name}: no values written") from error
+
+
+def alter_code(corner, code, half=1):
+    return [f"alter v{name} dc = {level:g}" for name, level in code_voltages(corner, code, half).items()]
+
+
+# ----------------------------------------------------------------------------
+# Trim DAC: tail current at every code
+# ----------------------------------------------------------------------------
+def dac_points():
+    return [(code, 1) for code in range(bench.CODES)] + [(bench.TYPICAL_CODE, 0)]
+
+
+def dac_deck(corner):
+    lines = [header(corner, "tail current at every code")]
+    lines += bias_block(corner, 0) + cell_loads(corner)
+    lines += ["", ".control", "set numdgt=10"]
+    for index, (code, half) in enumerate(dac_points()):
+        lines += alter_code(corner, code, half)
+        lines += ["op",
+                  f"let itail_{index} = -i(vdd_gm1)",
+                  f"let vbn_{index} = v(vbn)",
+                  keep(f"itail_{index}"),
+                  keep(f"vbn_{index}")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def dac_parameters(corner):
+    text = run_deck(corner, dac_deck(corner), "model_dac")
+    points = dac_points()
+    values = model_fit.read_values(text, [f"itail_{k}" for k in range(len(points))]
+                                   + [f"vbn_{k}" for k in range(len(points))])
+    currents = [values[f"itail_{k}"] for k in range(len(points))]
+    # The zero-current state of the beta multiplier leaves vbn near ground.
+    low = [k for k in range(len(points)) if values[f"vbn_{k}"] < 0.1]
+    if low:
+        raise bench.BenchError(f"bias found its zero-current state at code {points[low[0]][0]}")
+    fit = model_fit.fit_dac([p[0] for p in points], [p[1] for p in points], currents)
+    fit["currents"] = dict(zip(points, currents))
+    return fit
+
+
+# ----------------------------------------------------------------------------
+# gm cell: gm, mirror pole, output conductance and noise against tail current
+# ----------------------------------------------------------------------------
+def cell_deck(corner, currents, noise_current):
+    """One gm cell fed from an ideal current into a copy of the tail, inputs
+    through 1 kOhm, output held at the common mode."""
+    lines = [
+        header(corner, "gm cell against tail current"),
+        f"vdd vdd 0 dc {corner.vdd:g}",
+        f"vdf vdf 0 dc {corner.vdd:g}",
+        "vcell vcell vdd dc 0",
+        f"ib vdf vbn dc {currents[0]:g}",
+        "xsw vbn vdf tb 0 sg13_lv_nmos w=1u l=0.5u",
+        "xtla tb vbn tb_s 0 sg13_lv_nmos w=10u l=4u",
+        "xtlb tb_s vbn 0 0 sg13_lv_nmos w=10u l=4u",
+        f"vip sp 0 dc {corner.vcm:g} ac 0.5",
+        f"vin sn 0 dc {corner.vcm:g} ac 0.5 180",
+        "rp sp inp 1k noisy=0",
+        "rn sn inn 1k noisy=0",
+        "xdut inp inn out vbn vcell vcell 0 gm_cell",
+        f"vo out 0 dc {corner.vcm:g} ac 0",
+        "hsense sense 0 vo 1e6",
+        "",
+        ".control",
+        "set numdgt=10",
+    ]
+    for index, current in enumerate(currents):
+        lines += [
+            f"alter ib dc = {current:g}",
+            "op",
+            f"let itail_{index} = -i(vcell)",
+            keep(f"itail_{index}"),
+            "destroy all",
+            # ngspice gives one point for lin 2, so three are asked for
+            f"ac lin 3 1k {CORE_FREQUENCIES[-1]:g}",
+            f"let gm_{index} = real(i(vo)[0])",
+            "let phase = cph(i(vo))",
+            f"let lag_{index} = phase[2] - phase[0]",
+            keep(f"gm_{index}"),
+            keep(f"lag_{index}"),
+            "destroy all",
+        ]
+    lines += [
+        f"alter ib dc = {noise_current:g}",
+        "ac lin 1 1k 1k",
+        "let gm_noise = real(i(vo))",
+        keep("gm_noise"),
+        "destroy all",
+        "alter vip ac = 0",
+        "alter vin ac = 0",
+        "alter vo ac = 1",
+        "ac lin 1 1k 1k",
+        "let go_noise = abs(real(i(vo)))",
+        keep("go_noise"),
+        "destroy all",
+        "alter vip ac = 0.5",
+        "alter vo ac = 0",
+        f"noise v(sense) vip dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+        "setplot noise1",
+        "wrdata model_cell_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def cell_parameters(corner, dac):
+    low = dac["currents"][(0, 1)]
+    high = dac["currents"][(bench.CODES - 1, 1)]
+    typical = dac["currents"][(bench.TYPICAL_CODE, 1)]
+    currents = np.geomspace(LAW_SPAN[0] * low, LAW_SPAN[1] * high, LAW_POINTS)
+    text = run_deck(corner, cell_deck(corner, currents, typical), "model_cell")
+
+    names = [f"{kind}_{k}" for k in range(LAW_POINTS) for kind in ("gm", "lag", "itail")]
+    values = model_fit.read_values(text, names + ["gm_noise", "go_noise"])
+    tails = [values[f"itail_{k}"] for k in range(LAW_POINTS)]
+    gms = [values[f"gm_{k}"] for k in range(LAW_POINTS)]
+    law = model_fit.fit_gm_law(tails, gms, corner.temp)
+    poles = [model_fit.pole_from_lag(CORE_FREQUENCIES[-1], values[f"lag_{k}"])
+             for k in range(LAW_POINTS)]
+    pole_law = model_fit.fit_power_law(tails, poles)
+
+    table = measure.read_table(corner.folder / "model_cell_noise.txt", ["noise"])
+    current_noise = (table["noise"] / 1e6) ** 2
+    noise = model_fit.fit_white_flicker(table["scale"], current_noise)
+    gm_noise = values["gm_noise"]
+    return {
+        **law,
+        "tails": tails, "gms": gms, "poles": poles,
+        "mirror_exponent": pole_law["exponent"],
+        "cell_pole_at_typical": pole_law["y_ref"] * (typical / pole_law["x_ref"]) ** pole_law["exponent"],
+        "intrinsic_gain": gm_noise / values["go_noise"],
+        "cell_white": noise["white"] / gm_noise,
+        "cell_flicker": noise["flicker"] / gm_noise ** 2,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Core in place: node capacitances, mirror pole, follower
+# ----------------------------------------------------------------------------
+def core_deck(corner):
+    """Extracted core with the follower and its load, biased at the typical
+    code. in, m and x are held at their operating levels through 1 Ohm once
+    those are known, and each is driven in turn."""
+    lines = [header(corner, "core node admittances and follower, typical code")]
+    lines += bias_block(corner, bench.TYPICAL_CODE)
+    lines += [
+        f"vin in_src 0 dc {corner.vcm:g} ac 0",
+        "rin in in_src 1",
+        "xbq in x vbn vdd 0 biquad",
+        "xfo x out vbs vdd 0 follower",
+        f"cload out 0 {LOAD_F:g}",
+        "vhm hold_m 0 dc 0 ac 0",
+        "rhm xbq.m hold_m 1e15",
+        "vhx hold_x 0 dc 0 ac 0",
+        "rhx x hold_x 1e15",
+        "",
+        ".control",
+        "set numdgt=10",
+        "op",
+        "let vm = v(xbq.m)",
+        "let vx = v(x)",
+        "alter vhm dc = $&vm",
+        "alter vhx dc = $&vx",
+        "alter rhm r = 1",
+        "alter rhx r = 1",
+        keep("vm"),
+        keep("vx"),
+    ]
+    runs = [("in", "vin"), ("m", "vhm"), ("x", "vhx")]
+    for run, (node, source) in enumerate(runs):
+        for other in ("vin", "vhm", "vhx"):
+            lines.append(f"alter {other} ac = {1 if other == source else 0}")
+        lines.append(f"ac lin {len(CORE_FREQUENCIES)} {CORE_FREQUENCIES[0]:g} {CORE_FREQUENCIES[-1]:g}")
+        probes = {"v_in": "v(in)", "v_m": "v(xbq.m)", "v_x": "v(x)", "v_out": "v(out)",
+                  "i_m": "i(vhm)", "i_x": "i(vhx)"}
+        for name, expression in probes.items():
+            for point in range(len(CORE_FREQUENCIES)):
+                tag = f"{name}_{run}_{point}"
+                sign = "-" if name.startswith("i_") else ""
+                lines += [f"let re_{tag} = {sign}real({expression}[{point}])",
+                          f"let im_{tag} = {sign}imag({expression}[{point}])",
+                          keep(f"re_{tag}"),
+                          keep(f"im_{tag}")]
+        lines.append("destroy all")
+    lines += [
+        "alter vhx ac = 1",
+        "alter vin ac = 0",
+        "alter vhm ac = 0",
+        f"noise v(out) vhx dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
+        "setplot noise1",
+        "wrdata model_follower_noise.txt onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def core_parameters(corner):
+    text = run_deck(corner, core_deck(corner), "model_core")
+    count = len(CORE_FREQUENCIES)
+    names = []
+    for run in range(3):
+        for name in ("v_in", "v_m", "v_x", "v_out", "i_m", "i_x"):
+            for point in range(count):
+                names += [f"re_{name}_{run}_{point}", f"im_{name}_{run}_{point}"]
+    values = model_fit.read_values(text, names)
+
+    def phasor(name, run, point):
+        return complex(values[f"re_{name}_{run}_{point}"], values[f"im_{name}_{run}_{point}"])
+
+    results = []
+    for point, frequency in enumerate(CORE_FREQUENCIES):
+        voltages = [[phasor(name, run, point) for name in ("v_in", "v_m", "v_x")] for run in range(3)]
+        # The in node takes no current from a hold, so its row is left empty.
+        currents = [[0, phasor("i_m", run, point), phasor("i_x", run, point)] for run in range(3)]
+        matrix = model_fit.admittances(voltages, currents)
+        results.append(model_fit.core_capacitances(matrix, frequency))
+
+    top = results[-1]
+    lag = math.atan2(top["gm1"].imag, top["gm1"].real)
+    follower = [phasor("v_out", 2, point) / phasor("v_x", 2, point) for point in range(count)]
+    gain = abs(follower[0])
+    # single pole from the phase at the top frequency
+    follower_pole = CORE_FREQUENCIES[-1] / math.tan(-math.atan2(follower[-1].imag, follower[-1].real))
+
+    table = measure.read_table(corner.folder / "model_follower_noise.txt", ["noise"])
+    noise = model_fit.fit_white_flicker(table["scale"], table["noise"] ** 2)
+    return {
+        "c1": top["c1"], "c2": top["c2"], "cmx": top["cmx"], "cinx": top["cinx"],
+        "gm1_core": abs(top["gm1"]),
+        "core_pole": model_fit.pole_from_lag(CORE_FREQUENCIES[-1], lag),
+        "follower_gain": gain,
+        "follower_pole": follower_pole,
+        "follower_white": noise["white"],
+        "follower_flicker": noise["flicker"],
+    }
+
+
+# ----------------------------------------------------------------------------
+# Cutoff: model against transistors
+# ----------------------------------------------------------------------------
+def model_deck(corner, osdi, parameters, codes):
+    p = parameters
+    lines = [
+        "* Verilog-A model at the trim codes",
+        ".option method=gear reltol=1e-5",
+        f".temp {corner.temp:g}",
+        f".model nl_bias namur_bias unit_current={p['unit_current']:.6e} "
+        f"offset_units={p['offset_units']:.6f} half_units={p['half_units']:.6f} "
+        f"tmeas={corner.temp:g}",
+        f".model nl_filter namur_lowpass slope_factor={p['slope_factor']:.6f} "
+        f"spec_current={p['spec_current']:.6e} intrinsic_gain={p['intrinsic_gain']:.4f} "
+        f"vcm={corner.vcm:g} mirror_pole={p['mirror_pole']:.6e} "
+        f"mirror_current={p['mirror_current']:.6e} mirror_exponent={p['mirror_exponent']:.6f} "
+        f"c1={p['c1']:.6e} c2={p['c2']:.6e} cmx={p['cmx']:.6e} cinx={p['cinx']:.6e} "
+        f"follower_gain={p['follower_gain']:.6f} follower_shift=0 "
+        f"follower_rout={p['follower_rout']:.6e} cell_white={p['cell_white']:.6e} "
+        f"cell_flicker={p['cell_flicker']:.6e} follower_white={p['follower_white']:.6e} "
+        f"follower_flicker={p['follower_flicker']:.6e}",
+        f"vdd vdd 0 dc {corner.vdd:g}",
+    ]
+    for name, level in code_voltages(corner, codes[0]).items():
+        lines += [f"v{name} {name} 0 dc {level:g}"]
+    lines += [
+        "nbias t4 t3 t2 t1 t0 th tail vdd 0 nl_bias",
+        "nfilter in out tail 0 nl_filter",
+        f"vin in_src 0 dc {corner.vcm:g} ac 1",
+        "rin in in_src 1k",
+        f"cload out 0 {LOAD_F:g}",
+        "",
+        ".control",
+        "set numdgt=10",
+        f"pre_osdi {osdi}",
+    ]
+    for code in codes:
+        lines += alter_code(corner, code)
+        lines += ["ac dec 40 1k 10meg", f"wrdata model_ac_code{code:02d}.txt mag(v(out))", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def compare(corner, osdi, parameters):
+    bench.run_ngspice(corner, bench.ac_deck(corner, COMPARED_CODES, "transistor AC at the compared codes"),
+                      "model_transistors")
+    bench.run_ngspice(corner, model_deck(corner, osdi, parameters, COMPARED_CODES), "model_ac")
+    rows = []
+    for code in COMPARED_CODES:
+        transistor, _ = bench.cutoff_of(corner, code)
+        table = measure.read_table(corner.folder / f"model_ac_code{code:02d}.txt", ["mag"])
+        model = measure.cutoff_hz(table["scale"], table["mag"])
+        rows.append((code, transistor, model, model_fit.cutoff_error_pct(model, transistor)))
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def parameters_of(corner):
+    dac = dac_parameters(corner)
+    cell = cell_parameters(corner, dac)
+    core = core_parameters(corner)
+    typical = dac["currents"][(bench.TYPICAL_CODE, 1)]
+    p = Parameters()
+    p.update({key: dac[key] for key in ("unit_current", "offset_units", "half_units")})
+    p.update({key: cell[key] for key in ("slope_factor", "spec_current", "intrinsic_gain",
+                                         "mirror_exponent", "cell_white", "cell_flicker")})
+    p.update({key: core[key] for key in ("c1", "c2", "cmx", "cinx", "follower_gain",
+                                         "follower_white", "follower_flicker")})
+    # The drawn mirror sets the pole at the typical code; the cell gives its law.
+    p["mirror_pole"] = core["core_pole"]
+    p["mirror_current"] = typical
+    p["follower_rout"] = 1 / (2 * math.pi * core["follower_pole"] * (LOAD_F + OUTPUT_WIRE_F))
+    extra = {"dac_worst_units": dac["worst_units"], "law_worst": cell["worst_error"],
+             "gm1_core": core["gm1_core"], "typical_tail": typical,
+             "cell_pole_at_typical": cell["cell_pole_at_typical"],
+             "follower_pole": core["follower_pole"]}
+    return p, extra
+
+
+def run():
+    corner = bench.Corner()
+    osdi = compile_model(corner)
+    parameters, extra = parameters_of(corner)
+    rows = compare(corner, osdi, parameters)
+
+    gm_typical = model_fit.ekv_gm(extra["typical_tail"], parameters["slope_factor"],
+                                  parameters["spec_current"], corner.temp)
+    bench.figure("dac_unit_na", parameters["unit_current"] * 1e9)
+    bench.figure("dac_offset_units", parameters["offset_units"])
+    bench.figure("dac_half_units", parameters["half_units"])
+    bench.figure("dac_worst_units", extra["dac_worst_units"])
+    bench.figure("tail_code14_ua", extra["typical_tail"] * 1e6)
+    bench.figure("slope_factor", parameters["slope_factor"])
+    bench.figure("spec_current_ua", parameters["spec_current"] * 1e6)
+    bench.figure("law_worst_pct", extra["law_worst"] * 100)
+    bench.figure("gm_code14_us", float(gm_typical) * 1e6)
+    bench.figure("gm1_core_us", extra["gm1_core"] * 1e6)
+    bench.figure("intrinsic_gain", parameters["intrinsic_gain"])
+    bench.figure("fm_core_mhz", parameters["mirror_pole"] / 1e6)
+    bench.figure("fm_cell_mhz", extra["cell_pole_at_typical"] / 1e6)
+    bench.figure("fm_exponent", parameters["mirror_exponent"])
+    bench.figure("c1_pf", parameters["c1"] * 1e12)
+    bench.figure("c2_pf", parameters["c2"] * 1e12)
+    bench.figure("cmx_ff", parameters["cmx"] * 1e15)
+    bench.figure("cinx_ff", parameters["cinx"] * 1e15)
+    bench.figure("follower_gain", parameters["follower_gain"])
+    bench.figure("follower_pole_mhz", extra["follower_pole"] / 1e6)
+    bench.figure("cell_white_kt", parameters["cell_white"] / (4 * model_fit.BOLTZMANN * (corner.temp + 273.15)))
+    bench.figure("cell_flicker", parameters["cell_flicker"])
+    bench.figure("follower_white_nv", math.sqrt(parameters["follower_white"]) * 1e9)
+    bench.figure("follower_flicker", parameters["follower_flicker"])
+    for code, transistor, model, error in rows:
+        print(f"code {code:2d}: transistors {transistor / 1e3:.2f} kHz, model {model / 1e3:.2f} kHz, "
+              f"{error:.2f}%")
+        bench.figure(f"fc_code{code:02d}_khz", model / 1e3)
+    bench.figure("fc_err_pct", max(row[3] for row in rows))
+
+
+if __name__ == "__main__":
+    bench.main_guard(run)
