@@ -12,7 +12,7 @@ SHORTEST  := $(BLOCKS) startup bias_loop
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules
+.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules model records
 
 # sweeps, fits and the geometric program
 size:
@@ -27,6 +27,27 @@ sim:
 # calibration of the whole circuit at typical
 cal:
 	signoff sim $(CONFIG) whole --corner tt
+
+# model bench at one corner: block parameters, model AC against transistor AC
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# long records from the model at the three corners, outside CI
+# Each writes doc/records/model_NAME_CORNER.txt from its run's record.txt.
+RECORDS := cutoff thd noise calibration
+
+records: $(addprefix model-,$(RECORDS))
+
+model-%:
+	@mkdir -p doc/records
+	@for corner in tt slow fast; do \
+		signoff sim benches/records.toml model_$* --corner $$corner \
+			--out build/records/$*-$$corner > build/records.$*-$$corner.log 2>&1 || \
+			{ cat build/records.$*-$$corner.log; exit 1; }; \
+		cp build/records/$*-$$corner/spec/model_$*/$$corner/record.txt \
+			doc/records/model_$*_$$corner.txt; \
+		echo "doc/records/model_$*_$$corner.txt"; \
+	done
 
 # block benches, whose margins no row judges, at the three corners
 # They read operating points by device name, so they run on the schematics.

@@ -198,6 +198,10 @@ def cell_deck(corner, currents, noise_current):
         ]
     lines += [
         f"alter ib dc = {noise_current:g}",
+        "op",
+        "let balance = v(xdut.d1)",
+        keep("balance"),
+        "destroy all",
         "ac lin 1 1k 1k",
         "let gm_noise = real(i(vo))",
         keep("gm_noise"),
@@ -229,7 +233,7 @@ def cell_parameters(corner, dac):
     text = run_deck(corner, cell_deck(corner, currents, typical), "model_cell")
 
     names = [f"{kind}_{k}" for k in range(LAW_POINTS) for kind in ("gm", "lag", "itail")]
-    values = model_fit.read_values(text, names + ["gm_noise", "go_noise"])
+    values = model_fit.read_values(text, names + ["gm_noise", "go_noise", "balance"])
     tails = [values[f"itail_{k}"] for k in range(LAW_POINTS)]
     gms = [values[f"gm_{k}"] for k in range(LAW_POINTS)]
     law = model_fit.fit_gm_law(tails, gms, corner.temp)
@@ -247,6 +251,7 @@ def cell_parameters(corner, dac):
         "mirror_exponent": pole_law["exponent"],
         "cell_pole_at_typical": pole_law["y_ref"] * (typical / pole_law["x_ref"]) ** pole_law["exponent"],
         "intrinsic_gain": gm_noise / values["go_noise"],
+        "balance": values["balance"],
         "cell_white": noise["white"] / gm_noise,
         "cell_flicker": noise["flicker"] / gm_noise ** 2,
     }
@@ -277,6 +282,8 @@ def core_deck(corner):
         "op",
         "let vm = v(xbq.m)",
         "let vx = v(x)",
+        "let vout = v(out)",
+        keep("vout"),
         "alter vhm dc = $&vm",
         "alter vhx dc = $&vx",
         "alter rhm r = 1",
@@ -322,7 +329,7 @@ def core_parameters(corner):
         for name in ("v_in", "v_m", "v_x", "v_out", "i_m", "i_x"):
             for point in range(count):
                 names += [f"re_{name}_{run}_{point}", f"im_{name}_{run}_{point}"]
-    values = model_fit.read_values(text, names)
+    values = model_fit.read_values(text, names + ["vx", "vout"])
 
     def phasor(name, run, point):
         return complex(values[f"re_{name}_{run}_{point}"], values[f"im_{name}_{run}_{point}"])
@@ -349,6 +356,7 @@ def core_parameters(corner):
         "gm1_core": abs(top["gm1"]),
         "core_pole": model_fit.pole_from_lag(CORE_FREQUENCIES[-1], lag),
         "follower_gain": gain,
+        "follower_shift": gain * values["vx"] - values["vout"],
         "follower_pole": follower_pole,
         "follower_white": noise["white"],
         "follower_flicker": noise["flicker"],
@@ -358,44 +366,64 @@ def core_parameters(corner):
 # ----------------------------------------------------------------------------
 # Cutoff: model against transistors
 # ----------------------------------------------------------------------------
-def model_deck(corner, osdi, parameters, codes):
+def model_cards(corner, parameters, capacitance_scale=1.0):
+    """.model lines of the bias and filter modules. capacitance_scale
+    multiplies every node capacitance, for sweeps of gm/C."""
     p = parameters
-    lines = [
-        "* Verilog-A model at the trim codes",
-        ".option method=gear reltol=1e-5",
-        f".temp {corner.temp:g}",
+    c = {key: p[key] * capacitance_scale for key in ("c1", "c2", "cmx", "cinx")}
+    return [
         f".model nl_bias namur_bias unit_current={p['unit_current']:.6e} "
         f"offset_units={p['offset_units']:.6f} half_units={p['half_units']:.6f} "
         f"tmeas={corner.temp:g}",
         f".model nl_filter namur_lowpass slope_factor={p['slope_factor']:.6f} "
         f"spec_current={p['spec_current']:.6e} intrinsic_gain={p['intrinsic_gain']:.4f} "
-        f"vcm={corner.vcm:g} mirror_pole={p['mirror_pole']:.6e} "
+        f"balance={p['balance']:.6f} mirror_pole={p['mirror_pole']:.6e} "
         f"mirror_current={p['mirror_current']:.6e} mirror_exponent={p['mirror_exponent']:.6f} "
-        f"c1={p['c1']:.6e} c2={p['c2']:.6e} cmx={p['cmx']:.6e} cinx={p['cinx']:.6e} "
-        f"follower_gain={p['follower_gain']:.6f} follower_shift=0 "
+        f"c1={c['c1']:.6e} c2={c['c2']:.6e} cmx={c['cmx']:.6e} cinx={c['cinx']:.6e} "
+        f"follower_gain={p['follower_gain']:.6f} follower_shift={p['follower_shift']:.6f} "
         f"follower_rout={p['follower_rout']:.6e} cell_white={p['cell_white']:.6e} "
         f"cell_flicker={p['cell_flicker']:.6e} follower_white={p['follower_white']:.6e} "
         f"follower_flicker={p['follower_flicker']:.6e}",
-        f"vdd vdd 0 dc {corner.vdd:g}",
     ]
-    for name, level in code_voltages(corner, codes[0]).items():
+
+
+def model_circuit(corner, code, source, half=1):
+    """Bias and filter modules at a code, with the bench's source and load."""
+    lines = [f"vdd vdd 0 dc {corner.vdd:g}"]
+    for name, level in code_voltages(corner, code, half).items():
         lines += [f"v{name} {name} 0 dc {level:g}"]
     lines += [
         "nbias t4 t3 t2 t1 t0 th tail vdd 0 nl_bias",
         "nfilter in out tail 0 nl_filter",
-        f"vin in_src 0 dc {corner.vcm:g} ac 1",
+        f"vin in_src 0 {source}",
         "rin in in_src 1k",
         f"cload out 0 {LOAD_F:g}",
+    ]
+    return lines
+
+
+def model_deck(corner, osdi, parameters, codes, capacitance_scale=1.0, half=1):
+    lines = [
+        "* Verilog-A model at the trim codes",
+        ".option method=gear reltol=1e-5",
+        f".temp {corner.temp:g}",
+        *model_cards(corner, parameters, capacitance_scale),
+        *model_circuit(corner, codes[0], f"dc {corner.vcm:g} ac 1", half),
         "",
         ".control",
         "set numdgt=10",
         f"pre_osdi {osdi}",
     ]
     for code in codes:
-        lines += alter_code(corner, code)
+        lines += alter_code(corner, code, half)
         lines += ["ac dec 40 1k 10meg", f"wrdata model_ac_code{code:02d}.txt mag(v(out))", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def model_cutoff(corner, code):
+    table = measure.read_table(corner.folder / f"model_ac_code{code:02d}.txt", ["mag"])
+    return measure.cutoff_hz(table["scale"], table["mag"])
 
 
 def compare(corner, osdi, parameters):
@@ -405,8 +433,7 @@ def compare(corner, osdi, parameters):
     rows = []
     for code in COMPARED_CODES:
         transistor, _ = bench.cutoff_of(corner, code)
-        table = measure.read_table(corner.folder / f"model_ac_code{code:02d}.txt", ["mag"])
-        model = measure.cutoff_hz(table["scale"], table["mag"])
+        model = model_cutoff(corner, code)
         rows.append((code, transistor, model, model_fit.cutoff_error_pct(model, transistor)))
     return rows
 
@@ -421,9 +448,9 @@ def parameters_of(corner):
     typical = dac["currents"][(bench.TYPICAL_CODE, 1)]
     p = Parameters()
     p.update({key: dac[key] for key in ("unit_current", "offset_units", "half_units")})
-    p.update({key: cell[key] for key in ("slope_factor", "spec_current", "intrinsic_gain",
+    p.update({key: cell[key] for key in ("slope_factor", "spec_current", "intrinsic_gain", "balance",
                                          "mirror_exponent", "cell_white", "cell_flicker")})
-    p.update({key: core[key] for key in ("c1", "c2", "cmx", "cinx", "follower_gain",
+    p.update({key: core[key] for key in ("c1", "c2", "cmx", "cinx", "follower_gain", "follower_shift",
                                          "follower_white", "follower_flicker")})
     # The drawn mirror sets the pole at the typical code; the cell gives its law.
     p["mirror_pole"] = core["core_pole"]
@@ -455,6 +482,7 @@ def run():
     bench.figure("gm_code14_us", float(gm_typical) * 1e6)
     bench.figure("gm1_core_us", extra["gm1_core"] * 1e6)
     bench.figure("intrinsic_gain", parameters["intrinsic_gain"])
+    bench.figure("balance_v", parameters["balance"])
     bench.figure("fm_core_mhz", parameters["mirror_pole"] / 1e6)
     bench.figure("fm_cell_mhz", extra["cell_pole_at_typical"] / 1e6)
     bench.figure("fm_exponent", parameters["mirror_exponent"])

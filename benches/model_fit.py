@@ -121,8 +121,9 @@ def pole_from_lag(frequency, lag_rad):
     lag it gives at one frequency (lag negative, in radians)."""
     if lag_rad >= 0:
         raise MeasureError(f"the cell leads ({lag_rad:g} rad) instead of lagging")
-    # atan(f/2fm) - atan(f/fm) = lag, solved for f/fm by bisection
-    low, high = 1e-6, 10.0
+    # atan(f/2fm) - atan(f/fm) = lag, solved for f/fm by bisection on the
+    # branch below the largest lag, at f/fm = sqrt(2)
+    low, high = 1e-9, math.sqrt(2)
     if math.atan(high / 2) - math.atan(high) > lag_rad:
         raise MeasureError(f"lag {lag_rad:g} rad lies beyond the pole-zero pair's reach")
     for _ in range(200):

@@ -11,6 +11,12 @@
 // tail current in V(tail), 1 V per uA
 `define TAIL_AMPERE 1.0e-6
 
+// tanh saturated beyond +-40, because the compiled tanh overflows to NaN
+// for large arguments during Newton iterations. The limits are taken by
+// comparison: with min() and max() here OpenVAF kept the operating point
+// but gave the cells a wrong small-signal gain.
+`define CLIPPED_TANH(x) ((x) > 40.0 ? 1.0 : ((x) < -40.0 ? -1.0 : tanh(x)))
+
 // ----------------------------------------------------------------------------
 // Bias: trim DAC and rppd drift
 // ----------------------------------------------------------------------------
@@ -32,7 +38,7 @@ module namur_bias(trim4, trim3, trim2, trim1, trim0, half, tail, vdd, vss);
     analog function real bit_of;
         input value, threshold, width;
         real value, threshold, width;
-        bit_of = 0.5 * (1.0 + tanh((value - threshold) / width));
+        bit_of = 0.5 * (1.0 + `CLIPPED_TANH((value - threshold) / width));
     endfunction
 
     analog begin
@@ -67,7 +73,7 @@ module namur_lowpass(in, out, tail, vss);
     parameter real slope_factor     = 1.3     from (0:inf);
     parameter real spec_current     = 1e-6    from (0:inf);
     parameter real intrinsic_gain   = 40.0    from (0:inf);
-    parameter real vcm              = 0.7;
+    parameter real balance          = 0.85;
 
     // mirror pole at a reference tail current
     parameter real mirror_pole      = 10e6    from (0:inf);
@@ -95,7 +101,7 @@ module namur_lowpass(in, out, tail, vss);
     real tail_current, gm, go, pole, drive1, drive2;
 
     analog begin
-        tail_current = max(V(tail, vss) * `TAIL_AMPERE, 1e-12);
+        tail_current = V(tail, vss) > 1e-6 ? V(tail, vss) * `TAIL_AMPERE : 1e-12;
 
         // moderate-inversion gm of the pair, EKV interpolation
         gm = tail_current / (2.0 * slope_factor * $vt)
@@ -104,8 +110,8 @@ module namur_lowpass(in, out, tail, vss);
         pole = `M_TWO_PI * mirror_pole * pow(tail_current / mirror_current, mirror_exponent);
 
         // pair currents, Iout = Isat tanh(gm Vd / Isat) with Isat the tail
-        drive1 = tail_current * tanh(gm * V(in, x) / tail_current);
-        drive2 = tail_current * tanh(gm * V(m, x) / tail_current);
+        drive1 = tail_current * `CLIPPED_TANH(gm * V(in, x) / tail_current);
+        drive2 = tail_current * `CLIPPED_TANH(gm * V(m, x) / tail_current);
 
         // mirror halves, pole at wm, in units of the tail scale
         I(mirror1, vss) <+ V(mirror1, vss) - drive1 / `TAIL_AMPERE;
@@ -116,8 +122,9 @@ module namur_lowpass(in, out, tail, vss);
         // Gm(s) = gm (1 + s/2wm) / (1 + s/wm): direct half plus mirrored half
         I(m, vss) <+ -0.5 * (drive1 + V(mirror1, vss) * `TAIL_AMPERE);
         I(x, vss) <+ -0.5 * (drive2 + V(mirror2, vss) * `TAIL_AMPERE);
-        I(m, vss) <+ go * (V(m, vss) - vcm);
-        I(x, vss) <+ go * (V(x, vss) - vcm);
+        // output conductance about the level where a cell balances, out = d1
+        I(m, vss) <+ go * (V(m, vss) - balance);
+        I(x, vss) <+ go * (V(x, vss) - balance);
 
         // node capacitances
         I(m, vss) <+ ddt(c1 * V(m, vss));
@@ -150,7 +157,7 @@ module namur_replica(vp, vn, level, rst, integrate, out, tail, vss);
     parameter real slope_factor   = 1.3     from (0:inf);
     parameter real spec_current   = 1e-6    from (0:inf);
     parameter real intrinsic_gain = 40.0    from (0:inf);
-    parameter real vcm            = 0.7;
+    parameter real balance        = 0.85;
     parameter real capacitance    = 12e-12  from (0:inf);
     parameter real switch_on      = 4e3     from (0:inf);
     parameter real hold_leak      = 1e-15   from [0:inf);
@@ -160,15 +167,15 @@ module namur_replica(vp, vn, level, rst, integrate, out, tail, vss);
     real tail_current, gm, drive, resetting, integrating;
 
     analog begin
-        tail_current = max(V(tail, vss) * `TAIL_AMPERE, 1e-12);
+        tail_current = V(tail, vss) > 1e-6 ? V(tail, vss) * `TAIL_AMPERE : 1e-12;
         gm = tail_current / (2.0 * slope_factor * $vt)
            * 2.0 / (1.0 + sqrt(1.0 + 4.0 * tail_current / spec_current));
-        resetting   = 0.5 * (1.0 + tanh((V(rst, vss) - threshold) / logic_width));
-        integrating = 0.5 * (1.0 + tanh((V(integrate, vss) - threshold) / logic_width));
+        resetting   = 0.5 * (1.0 + `CLIPPED_TANH((V(rst, vss) - threshold) / logic_width));
+        integrating = 0.5 * (1.0 + `CLIPPED_TANH((V(integrate, vss) - threshold) / logic_width));
 
-        drive = tail_current * tanh(gm * V(vp, vn) / tail_current);
+        drive = tail_current * `CLIPPED_TANH(gm * V(vp, vn) / tail_current);
         I(out, vss) <+ -integrating * drive;
-        I(out, vss) <+ integrating * gm / intrinsic_gain * (V(out, vss) - vcm);
+        I(out, vss) <+ integrating * gm / intrinsic_gain * (V(out, vss) - balance);
         I(out, level) <+ (resetting / switch_on + hold_leak) * V(out, level);
         I(out, vss) <+ ddt(capacitance * V(out, vss));
 
@@ -196,8 +203,9 @@ module namur_comparator(inp, inn, out, vdd, vss);
     real span, target;
 
     analog begin
-        span = V(vdd, vss);
-        target = 0.5 * span * (1.0 + tanh(2.0 * gain * (V(inp, inn) - offset) / span));
+        // held off zero, since the first Newton step starts with every node at 0 V
+        span = V(vdd, vss) > 0.1 ? V(vdd, vss) : 0.1;
+        target = 0.5 * span * (1.0 + `CLIPPED_TANH(2.0 * gain * (V(inp, inn) - offset) / span));
 
         I(settled, vss) <+ V(settled, vss) - target;
         I(settled, vss) <+ ddt(V(settled, vss)) / (`M_TWO_PI * pole);
