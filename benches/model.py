@@ -20,8 +20,7 @@ NOISE_BAND = (100.0, 1e6)
 LOAD_F = 2e-12
 OUTPUT_WIRE_F = 10e-15
 
-# The bench of every block loads vbn with the three tails (gm1, gm2 and the
-# replica's cell) and vbs with the follower, as the top level does.
+# tails on vbn, as at the top level
 CELL_NAMES = ["gm1", "gm2", "rep"]
 
 
@@ -64,9 +63,8 @@ def code_voltages(corner, code, half=1):
 
 
 def bias_block(corner, code, half=1):
-    """Bias cell driven at a code through 1 kOhm, with its line loads: the
-    three tails as gm cells with their outputs held at the common mode, and
-    the follower with its load."""
+    """Bias cell driven at a code through 1 kOhm, with the top level's wire
+    loads on its lines."""
     lines = [f"vdd vdd 0 dc {corner.vdd:g}"]
     for name, level in code_voltages(corner, code, half).items():
         lines += [f"v{name} {name}_src 0 dc {level:g}", f"r{name} {name}_src {name} 1k"]
@@ -79,6 +77,8 @@ def bias_block(corner, code, half=1):
 
 
 def cell_loads(corner):
+    """Loads of the bias lines: the three tails as gm cells with their
+    outputs held at the common mode, and the follower with its load."""
     lines = [f"vcm cm 0 dc {corner.vcm:g}"]
     for name in CELL_NAMES:
         lines += [

@@ -348,3 +348,67 @@ lowest supply, and M5A reads VDS - VDSAT 0.11 V short of 4 U_T (``make
 crossings``, biquad bench at ss_hot). The tail is the 10/4 um stack above; no
 attempt has been made at this corner yet, and it stands in the
 saturation_margins row of signoff/pending.
+
+1.10 Model
+----------
+
+**The model's cutoff ran 1.1 to 1.5% above the transistors' at tt.** The
+first model had C1, C2 and Cmx only. The admittance matrix of the extracted
+core showed 32 fF between in and x, mostly gm1's gate-to-gate coupling
+through its common source, which feeds the input forward to x. The model
+now carries it as Cinx, and the worst of the three codes is 0.36% at tt.
+
+**The model missed by 9 to 12% at slow and fast.** The model's AC deck had
+no temperature line, so ngspice ran it at 27 C while its parameters came
+from -40 and 105 C, and the rppd drift and U_T moved the model away from
+its own block runs. The deck now runs at the corner's temperature.
+
+**ngspice returned one point for `ac lin 2`.** The gm cell's phase lag read
+from a second point failed with an index error. The benches ask for three
+points instead.
+
+**Notes on stderr split figures in the log.** A `Note: Starting dynamic gmin
+stepping` line landed inside an echoed figure at the fast corner, so
+`vbn_24` could not be read. The model's decks append their figures to a
+file of their own instead.
+
+**OpenVAF gave the compiled model NaN or a wrong gain.** Three cases were
+met, each mended in model/namur_lowpass.va.
+
+1. tanh overflowed to NaN for arguments in the thousands, which the
+   comparator's gain of 1e4 reaches during Newton steps. Arguments are now
+   saturated beyond +-40.
+2. With that limit written as min() and max(), the operating point was
+   unchanged but the filter's cutoff came out 26% low. The limit is now
+   taken by comparison.
+3. The comparator divided by V(vdd, vss), which is zero at the first Newton
+   step. The divisor is now held at 0.1 V or more.
+
+**The first replica stand-in calibrated to code 8 at tt.** It folded CI's
+step into CA's start level, 86 mV below r_lo, and took the cells' output
+conductance about the input common mode, so the conductance lifted CA
+during its ramp. A cell with no input balances with its output at its
+mirror diode's level (0.90 V at tt), so the conductance is now taken about
+that level, which the gm cell bench measures, and CI is placed on CA as a
+capacitor whose far plate steps from the divider's top to ground when intb
+starts. The filter's cutoff moved by less than 0.1%, and the stand-in set
+code 12.
+
+**The replica stand-in's CB lacked the twin of CI.** Without CIB, CB was
+9.5% smaller than CA and its half of the swing ran 9.5% larger. CIB is now
+placed on CB in the calibration record's deck, and the stand-in sets code
+13 at tt.
+
+**The replica stand-in calibrates about 4% low.** With CIB in place the
+stand-in sets code 13 at tt (479 kHz) where the transistors set code 14
+(503.5 kHz, ``whole`` bench), and it lands 3 to 6% below 500 kHz over the
+whole gm/C sweep at every corner (``make model-calibration``). The CA node
+total was read with the cell's output joined (11.81 pF at tt), and the
+output conductance and tanh at the 10 mV step are in the stand-in. The
+remaining difference is not explained, and it stands in signoff/pending as
+model_replica_offset.
+
+**The model's THD is the tanh alone.** The record gives -92.5 dBc at 50 mV
+at tt against -64.9 dBc from the transistors (``thd`` bench), so the
+distortion of the transistors comes from elsewhere than the pair's
+compression, and the model does not predict the thd row.

@@ -58,7 +58,7 @@ its four points (-40 and 105 C at 1.08 and 1.32 V) at each corner.
 | core_peaking, drawn core alone (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted, `core` in signoff/biquad.toml (Q 0.709, 0.702, 0.715) |
 | bias_startup (us) | at most 30 | 24.9 | 28.8 | 12.1 | met, schematic, `startup` |
 | bias_loop_pm (degrees) | at least 60 | 75.7 | 78.9 | 76.3 | met, schematic, `bias_loop` |
-| model_fc (%) | at most 3 | | | | pending, no model yet |
+| model_fc, model against transistors, worst of codes 0, 14, 31 (%) | at most 3 | 0.36 | 1.23 | 1.21 | met, model against extracted core, `model` (section 5) |
 | sar_bench (failures) | 0 | 0 | | | met, RTL in Icarus, `sar_tb` |
 | sar_setup, sar_hold, sar_route | slack >= 0, no violation | | | | pending, no flow script yet |
 
@@ -129,8 +129,8 @@ Run the tests and the sign-off (this is the command that CI runs):
 make test
 ```
 
-`make test` runs pytest on the measurement, sizing, device-range, rule and
-mismatch code, draws the core and runs the project's own layout rules on it
+`make test` runs pytest on the measurement, sizing, device-range, rule,
+mismatch and model-fitting code and on the compiled model, draws the core and runs the project's own layout rules on it
 (`make rules`), then `signoff run signoff/namur_lowpass.toml` and
 `signoff run signoff/biquad.toml`, then the block benches at the three corners
 (`make blocks`), which print every saturation margin. The design is not
@@ -146,6 +146,8 @@ signoff/pending are still open. Other targets are listed below.
 | `make rules` | LU.b and the wide-metal spacing rules measured on the drawn core by layout/rules.py |
 | `make blocks` | the block benches at tt, slow and fast, four at a time |
 | `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
+| `make model CORNER=slow` | the model bench at one corner (section 5) |
+| `make records` | every model record of section 5.4 at tt, slow and fast, outside CI (`make model-cutoff` for one) |
 
 ## 3. Drawn core
 
@@ -205,7 +207,118 @@ the pair's drain and the diode's wiring included (``gm_cell`` bench, fm of
 9.3 MHz at tt). The cells' devices and the reason for each size are given
 beside each device in cells/.
 
-## 5. Layout of the repository
+## 5. Model
+
+model/namur_lowpass.va is a behavioural model of the filter and its
+calibration in Verilog-A, compiled by OpenVAF. Every module is continuous in
+time, because OpenVAF compiles cross, timer, transition, idtmod and absdelay
+but simulates them wrongly. Logic inputs are read through a tanh 20 mV wide
+about vdd/2. The tail current is carried between modules as a voltage on
+the `tail` node, 1 V per uA.
+
+### 5.1 Modules
+
+The file holds four modules with the following ports.
+
+| module | ports | function |
+|---|---|---|
+| namur_bias | trim4 trim3 trim2 trim1 trim0 half tail vdd vss | tail current I_u (N0 + code + h half), scaled by (T/T0) R(T0)/R(T) for the beta multiplier's rppd |
+| namur_lowpass | in out tail vss | biquad core with C1, C2, Cmx and Cinx, two tanh cells with the mirror pole-zero pair, and the follower |
+| namur_replica | vp vn level rst integrate out tail vss | replica cell integrating its input into its capacitor while integrate is high, reset to level while rst is high |
+| namur_comparator | inp inn out vdd vss | tanh stage of gain 1e4 (parameter) with an input offset and a 50 MHz pole, out between vss and vdd |
+
+In namur_lowpass each cell gives Iout = I_tail tanh(gm Vd / I_tail) through
+Gm(s) = gm (1 + s/2wm) / (1 + s/wm), taken as a direct half and a mirrored
+half with its pole at wm. gm follows the tail current as
+gm = I / (2 n U_T) * 2 / (1 + sqrt(1 + 4 I / I_spec)), which holds in weak
+and moderate inversion. wm scales as a power of the tail current. Each cell
+has an output conductance gm / A0 about the level where it balances (its
+output at its mirror diode's level). The follower is a gain with a level
+shift behind an output resistance that gives its measured pole into 2 pF.
+Each cell adds white output noise in proportion to gm and flicker noise in
+proportion to gm squared, and the follower adds white and flicker noise at
+its output. The rppd drift uses the kit's tc1 = 170 ppm/K and
+tc2 = 0.4 ppm/K2 about 27 C.
+
+### 5.2 Parameters
+
+The `model` bench (benches/model.py) sets every parameter at the corner it
+runs at, from short simulations of the blocks in the netlist that signoff
+gives it. The table lists the sources.
+
+| parameter | block simulation |
+|---|---|
+| I_u, N0, h | bias cell at every code, half on, and at code 14 with half off, loaded by three gm cells and the follower; tail current of one gm cell, fitted by least squares |
+| n, I_spec, A0 | one gm cell fed from a current into a copy of its tail, at seven tail currents from 0.8 times code 0 to 1.25 times code 31; gm at 1 kHz, fitted in log space |
+| wm and its exponent | pole at code 14 from gm1's phase lag at 500 kHz in the extracted core, exponent from the gm cell's lag over the seven currents |
+| C1, C2, Cmx, Cinx | extracted core with the follower and the bias at code 14, with in, m and x held at their levels through 1 ohm and driven one at a time; capacitances from the admittance matrix at 500 kHz |
+| follower gain, pole, shift | the same run, out against x |
+| noise | .noise of the gm cell's output current at code 14 and of the follower's output with x held, fitted as white plus 1/f |
+
+The following table lists the parameters of the last runs
+(`signoff sim signoff/namur_lowpass.toml model --corner CORNER`).
+
+| parameter | tt | slow | fast |
+|---|---|---|---|
+| I_u (nA) | 80.11 | 48.19 | 139.2 |
+| N0, h (units) | 13.47, 0.422 | 12.94, 0.441 | 13.99, 0.411 |
+| tail at code 14 (uA) | 2.241 | 1.323 | 3.965 |
+| n, I_spec (uA) | 1.385, 0.726 | 1.269, 0.514 | 1.456, 0.840 |
+| gm at code 14, law / gm1 in the core (uS) | 13.44 / 13.41 | 11.89 / 11.75 | 15.31 / 15.40 |
+| A0 | 36.7 | 41.0 | 32.7 |
+| fm at code 14, core / cell (MHz) | 8.53 / 8.76 | 7.61 / 7.72 | 9.83 / 10.09 |
+| C1, C2 (pF) | 6.090, 2.895 | 6.672, 3.157 | 5.507, 2.634 |
+| Cmx, Cinx (fF) | 72.1, 32.3 | 70.1, 29.3 | 75.0, 35.8 |
+| follower gain, pole (MHz) | 0.883, 7.23 | 0.886, 7.50 | 0.880, 8.27 |
+
+Cinx is mostly gm1's gate-to-gate coupling through its common source. The
+model's cutoff ran 1.1 to 1.5% high at tt without it.
+
+### 5.3 Comparison
+
+The bench then runs AC of the whole circuit (bias, replica, comparator and
+follower on their schematics, the extracted core) and of the model, both at
+codes 0, 14 and 31 with the half cell on, and prints the -3 dB cutoff
+difference of the worst code as model.fc_err_pct. The table gives the
+cutoffs of the last runs.
+
+| code | tt, transistors / model (kHz) | slow | fast |
+|---|---|---|---|
+| 0 | 312.5 / 312.9 | 245.4 / 248.0 | 407.2 / 404.4 |
+| 14 | 496.5 / 495.5 | 398.0 / 401.6 | 629.0 / 621.4 |
+| 31 | 662.7 / 665.1 | 537.2 / 543.8 | 824.7 / 821.9 |
+| fc_err_pct | 0.36 | 1.23 | 1.21 |
+
+Each corner takes about 25 s. The model's output noise from 100 Hz to 1 MHz
+at the code nearest 500 kHz (96.8, 76.7 and 123.3 uVrms at tt, slow and
+fast, `make model-noise`) lies within 8% of the `noise` bench on the
+transistors (95.8, 81.1 and 114.5 uVrms), although no noise figure was
+fitted to that bench.
+
+### 5.4 Records
+
+`make records` runs benches/model_records.py through benches/records.toml
+at tt, slow and fast and writes each table to doc/records/, named after the
+record and the corner. Every table is from the model, with parameters from
+the block simulations of its own corner, and names its generator. The
+records are the following.
+
+| target | record | result at tt |
+|---|---|---|
+| `make model-cutoff` | cutoff at every code 0 to 31 | code 14 nearest 500 kHz (25 at slow, 6 at fast) |
+| `make model-thd` | THD of a 50 kHz tone from 10 to 300 mV peak at the code nearest 500 kHz | -92.5 dBc at 50 mV |
+| `make model-noise` | output noise density from 1 Hz to 100 MHz, with its total from 100 Hz to 1 MHz | 96.8 uVrms |
+| `make model-calibration` | the SAR on namur_replica and namur_comparator with gm/C from 0.70 to 1.40 times the corner's, then the filter's cutoff at the code it sets | code 13, 479 kHz at 1.00 |
+
+The model's only nonlinearity is the cells' tanh, so its THD lies far below
+the transistors' (-64.9 dBc at 50 mV, `thd` bench at tt) and the THD record
+bounds the cells' own compression only. The replica and comparator modules
+are fit for co-simulating the calibration logic, but their calibration lands
+about 4% below 500 kHz at every corner where the transistors' lands within
+2% (`whole` bench). The cause is not found, and the item stands in
+signoff/pending.
+
+## 6. Layout of the repository
 
 The repository holds the following folders.
 
@@ -213,9 +326,10 @@ The repository holds the following folders.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the top level namur_lowpass.spice |
 | rtl/ | sar_cal.sv, the calibration SAR |
+| model/ | namur_lowpass.va, the Verilog-A model (section 5) |
 | benches/ | ngspice decks, the whole-circuit bench scripts and the SAR testbench |
 | sizing/ | `make size` |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawn biquad core (biquad.py) and the project's own layout rules (rules.py) |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, and the model records (records/) |
