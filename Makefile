@@ -6,7 +6,7 @@ CONFIG  := signoff/namur_lowpass.toml
 CORNER  ?= tt
 TEMP    ?=
 BLOCKS  := gm_cell biquad follower bias_dc replica comparator
-BENCH   ?= whole frozen noise thd ac startup sar_tb $(BLOCKS)
+BENCH   ?= whole frozen noise thd ac model startup sar_tb $(BLOCKS)
 CROSSINGS := ss_hot ff_hot_low ff_cold ss_bcs ff_wcs ff_wcs_low
 SHORTEST  := $(BLOCKS) startup bias_loop
 

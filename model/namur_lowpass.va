@@ -3,7 +3,8 @@
 // ----------------------------------------------------------------------------
 // Continuous time throughout, because OpenVAF compiles cross, timer,
 // transition, idtmod and absdelay without error but simulates them wrongly.
-// Logic inputs are read through a tanh of width logic_width about vdd/2.
+// Logic inputs are read through a tanh of width logic_width about vdd/2,
+// or about threshold in the replica.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -13,8 +14,8 @@
 
 // tanh saturated beyond +-40, because the compiled tanh overflows to NaN
 // for large arguments during Newton iterations. The limits are taken by
-// comparison: with min() and max() here OpenVAF kept the operating point
-// but gave the cells a wrong small-signal gain.
+// comparison: written with min() and max(), the same limit left the
+// operating point as it was but put the filter's cutoff 26% low.
 `define CLIPPED_TANH(x) ((x) > 40.0 ? 1.0 : ((x) < -40.0 ? -1.0 : tanh(x)))
 
 // ----------------------------------------------------------------------------

@@ -213,7 +213,7 @@ model/namur_lowpass.va is a behavioural model of the filter and its
 calibration in Verilog-A, compiled by OpenVAF. Every module is continuous in
 time, because OpenVAF compiles cross, timer, transition, idtmod and absdelay
 but simulates them wrongly. Logic inputs are read through a tanh 20 mV wide
-about vdd/2. The tail current is carried between modules as a voltage on
+about vdd/2 (about the parameter threshold in namur_replica). The tail current is carried between modules as a voltage on
 the `tail` node, 1 V per uA.
 
 ### 5.1 Modules
