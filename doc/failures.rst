@@ -399,12 +399,11 @@ code 12.
 placed on CB in the calibration record's deck, and the stand-in sets code
 13 at tt.
 
-**The replica stand-in calibrates about 4% low.** With CIB in place the
-stand-in sets code 13 at tt (479 kHz) where the transistors set code 14
-(503.5 kHz, ``whole`` bench), and it lands 3 to 6% below 500 kHz over the
-whole gm/C sweep at every corner (``make model-calibration``). The CA node
-total was read with the cell's output joined (11.81 pF at tt), and the
-output conductance and tanh at the 10 mV step are in the stand-in. The
+**The replica stand-in calibrates one code low.** With CIB in place the
+stand-in sets code 13 at tt, 24 at slow and 4 at fast, where the ``whole``
+bench sets 14, 25 and 5 (``make model-calibration``, gm/C of 1.00). The CA
+node total was read with the cell's output joined (11.81 pF at tt), and the
+output conductance and the tanh at the 10 mV step are in the stand-in. The
 remaining difference is not explained, and it stands in signoff/pending as
 model_replica_offset.
 

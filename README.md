@@ -313,10 +313,12 @@ records are the following.
 The model's only nonlinearity is the cells' tanh, so its THD lies far below
 the transistors' (-64.9 dBc at 50 mV, `thd` bench at tt) and the THD record
 bounds the cells' own compression only. The replica and comparator modules
-are fit for co-simulating the calibration logic, but their calibration lands
-about 4% below 500 kHz at every corner where the transistors' lands within
-2% (`whole` bench). The cause is not found, and the item stands in
-signoff/pending.
+are fit for co-simulating the calibration logic, but at the corner's own
+gm/C they set code 13 at tt, 24 at slow and 4 at fast, one code below the
+`whole` bench's 14, 25 and 5. The cause is not found, and the item stands
+in signoff/pending. The record's cutoffs are taken with the half cell off,
+as after done. At tt that puts the transistors' cutoff 1.2% below the same
+code with the half cell on (AC at codes 13 and 14, extracted core).
 
 ## 6. Layout of the repository
 
