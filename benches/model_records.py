@@ -145,8 +145,9 @@ def record_noise():
 # Calibration over gm/C
 # ----------------------------------------------------------------------------
 def replica_deck(corner):
-    """Replica block integrating into CA, with CA driven through a source so
-    that its node total with the cell's output can be read, and the divider's
+    """Replica block integrating into CA, with the comparator precharging on
+    CA and CB and CA driven through a source, so that its node total with the
+    cell's output and the comparator's input can be read, and the divider's
     taps."""
     lines = [
         model.header(corner, "replica node total and divider taps"),
@@ -160,6 +161,8 @@ def replica_deck(corner):
         "vintb intb 0 dc 0",
         f"vbn vbn 0 dc 0.25",
         "xrep vref rst inta join intb pd ca cb vbn vdd 0 replica",
+        "vclk clk 0 dc 0",
+        "xcmp ca cb clk outp outn vdd 0 comparator",
         f"vca ca_src 0 dc {corner.vref * TAP_RLO / UNITS:g} ac 1",
         "rca ca ca_src 1",
         f"vcb cb_src 0 dc {corner.vref * TAP_RMID / UNITS:g} ac 0",
@@ -218,7 +221,8 @@ def trial_deck(corner, osdi, parameters, replica, code, capacitance_scale):
         f"capacitance={total - step_capacitance:.6e} threshold={vdd / 2:g}",
         ".model nl_comparator namur_comparator gain=1e6 offset=0",
         f"vdd vdd 0 dc {vdd:g}",
-        *[f"v{name} {name} 0 dc {level:g}" for name, level in model.code_voltages(corner, code).items()],
+        *[f"v{name} {name} 0 dc {level:g}"
+          for name, level in model.code_voltages(corner, code, half=0).items()],
         "nbias t4 t3 t2 t1 t0 th tail vdd 0 nl_bias",
         f"vp vp 0 dc {replica['cm'] + replica['vs'] / 2:.6f}",
         f"vn vn 0 dc {replica['cm'] - replica['vs'] / 2:.6f}",
@@ -247,7 +251,8 @@ def trial_deck(corner, osdi, parameters, replica, code, capacitance_scale):
 
 
 def sar(corner, osdi, parameters, replica, capacitance_scale):
-    """Five trials, most significant first; a high decision clears the bit."""
+    """Five trials, most significant first, with the half cell off as
+    sar_cal holds it; a high decision clears the bit."""
     code = 0
     for bit in (16, 8, 4, 2, 1):
         trial = code | bit
@@ -266,7 +271,7 @@ def record_calibration():
     for ratio in GM_OVER_C:
         scale = 1 / ratio
         code = sar(corner, osdi, parameters, replica, scale)
-        bench.run_ngspice(corner, model.model_deck(corner, osdi, parameters, [code], scale, half=0),
+        bench.run_ngspice(corner, model.model_deck(corner, osdi, parameters, [code], scale),
                           "record_calibrated")
         cutoff = model.model_cutoff(corner, code)
 

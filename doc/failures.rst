@@ -396,16 +396,19 @@ code 12.
 
 **The replica stand-in's CB lacked the twin of CI.** Without CIB, CB was
 9.5% smaller than CA and its half of the swing ran 9.5% larger. CIB is now
-placed on CB in the calibration record's deck, and the stand-in sets code
-13 at tt.
+placed on CB in the calibration record's deck.
 
-**The replica stand-in calibrates one code low.** With CIB in place the
-stand-in sets code 13 at tt, 24 at slow and 4 at fast, where the ``whole``
-bench sets 14, 25 and 5 (``make model-calibration``, gm/C of 1.00). The CA
-node total was read with the cell's output joined (11.81 pF at tt), and the
-output conductance and the tanh at the 10 mV step are in the stand-in. The
-remaining difference is not explained, and it stands in signoff/pending as
-model_replica_offset.
+**The calibration record ran the half cell the wrong way round.** It held
+the half cell on during the trials and off at done, as the plan's
+calibration section describes, while sar_cal holds it off during the trials
+and on outside them, which rounds the result. The record now follows
+sar_cal.
+
+**The replica stand-in calibrated one code low at tt and slow.** CA's node
+total had been read without the comparator's input on it, 11.81 pF against
+11.95 pF from the ``replica`` bench at tt (ca_pf). With the comparator on CA
+and CB the stand-in sets codes 14, 25 and 5 at the corners' own gm/C, the
+codes of the ``whole`` bench (``make model-calibration``).
 
 **The model's THD is the tanh alone.** The record gives -92.5 dBc at 50 mV
 at tt against -64.9 dBc from the transistors (``thd`` bench), so the

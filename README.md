@@ -308,17 +308,18 @@ records are the following.
 | `make model-cutoff` | cutoff at every code 0 to 31 | code 14 nearest 500 kHz (25 at slow, 6 at fast) |
 | `make model-thd` | THD of a 50 kHz tone from 10 to 300 mV peak at the code nearest 500 kHz | -92.5 dBc at 50 mV |
 | `make model-noise` | output noise density from 1 Hz to 100 MHz, with its total from 100 Hz to 1 MHz | 96.8 uVrms |
-| `make model-calibration` | the SAR on namur_replica and namur_comparator with gm/C from 0.70 to 1.40 times the corner's, then the filter's cutoff at the code it sets | code 13, 479 kHz at 1.00 |
+| `make model-calibration` | the SAR on namur_replica and namur_comparator with gm/C from 0.70 to 1.40 times the corner's, then the filter's cutoff at the code it sets | code 14, 495.5 kHz at 1.00 |
 
 The model's only nonlinearity is the cells' tanh, so its THD lies far below
 the transistors' (-64.9 dBc at 50 mV, `thd` bench at tt) and the THD record
-bounds the cells' own compression only. The replica and comparator modules
-are fit for co-simulating the calibration logic, but at the corner's own
-gm/C they set code 13 at tt, 24 at slow and 4 at fast, one code below the
-`whole` bench's 14, 25 and 5. The cause is not found, and the item stands
-in signoff/pending. The record's cutoffs are taken with the half cell off,
-as after done. At tt that puts the transistors' cutoff 1.2% below the same
-code with the half cell on (AC at codes 13 and 14, extracted core).
+bounds the cells' own compression only.
+
+The calibration record runs the SAR with the half cell off during its
+trials and on at done, as sar_cal does. At the corners' own gm/C the
+replica and comparator modules set codes 14, 25 and 5, the codes of the
+`whole` bench, and the calibrated cutoff stays within 2.4% of 500 kHz from
+0.75 to 1.40 times the typical gm/C at tt. At slow the code reaches 31 at
+0.90 times that corner's gm/C, and at fast it reaches 0 at 1.20 times.
 
 ## 6. Layout of the repository
 
