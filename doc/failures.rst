@@ -363,13 +363,13 @@ no temperature line, so ngspice ran it at 27 C while its parameters came
 from -40 and 105 C, and the rppd drift and U_T moved the model away from
 its own block runs. The deck now runs at the corner's temperature.
 
-**ngspice returned one point for `ac lin 2`.** The gm cell's phase lag read
+**ngspice returned one point for ``ac lin 2``.** The gm cell's phase lag read
 from a second point failed with an index error. The benches ask for three
 points instead.
 
-**Notes on stderr split figures in the log.** A `Note: Starting dynamic gmin
-stepping` line landed inside an echoed figure at the fast corner, so
-`vbn_24` could not be read. The model's decks append their figures to a
+**Notes on stderr split figures in the log.** A ``Note: Starting dynamic gmin
+stepping`` line landed inside an echoed figure at the fast corner, so
+``vbn_24`` could not be read. The model's decks append their figures to a
 file of their own instead.
 
 **OpenVAF gave the compiled model NaN or a wrong gain.** Three cases were
@@ -391,8 +391,8 @@ during its ramp. A cell with no input balances with its output at its
 mirror diode's level (0.90 V at tt), so the conductance is now taken about
 that level, which the gm cell bench measures, and CI is placed on CA as a
 capacitor whose far plate steps from the divider's top to ground when intb
-starts. The filter's cutoff moved by less than 0.1%, and the stand-in set
-code 12.
+starts. The model's cutoff at code 14 moved by 0.12% at tt, and the
+stand-in set code 12.
 
 **The replica stand-in's CB lacked the twin of CI.** Without CIB, CB was
 9.5% smaller than CA and its half of the swing ran 9.5% larger. CIB is now
