@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sar_tb.py : Icarus run of the SAR testbench
+# sar_tb.py : SAR testbench in Icarus and against the model
 # ----------------------------------------------------------------------------
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+import lowpass_bench as bench
+import measure
+import sar_model
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,7 +42,16 @@ def main():
     for line in result.stdout.splitlines():
         if line.startswith("FAIL"):
             print(line.replace("=", ":"))
-    print(f"failures = {found[0]}")
+
+    # the same logic in d_cosim against the model
+    try:
+        model_failures, lines = sar_model.run(folder / "model")
+    except (bench.BenchError, measure.MeasureError) as error:
+        print(f"sar_tb: model co-simulation failed: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line.replace("=", ":"))
+    print(f"failures = {int(found[0]) + model_failures}")
     return 0
 
 
