@@ -431,7 +431,6 @@ compression, and the model does not predict the thd row.
 **d_cosim stopped on a time reversal.** With a maximum step of 100 ns the
 co-simulation of sar_cal against the model stopped at one target with
 "time reversal in Icarus Shim VPI", when ngspice cut back a step to a time
-that Icarus had already passed. It showed with the planted
-half_cell_in_trials fault, whose extra half-cell edges fall inside the
-trials. A maximum step of 50 ns runs every target, with and without the
+that Icarus had already passed. It showed only with the
+planted half_cell_in_trials fault applied. A maximum step of 50 ns runs every target, with and without the
 fault (``signoff sim signoff/namur_lowpass.toml sar_tb``).
