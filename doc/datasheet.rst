@@ -95,6 +95,7 @@ Parameter                            Min      Typ      Max      Unit    Source  
 Cutoff after calibration             490.7    496.5    509.6    kHz     extracted   A, C
 Cutoff error after calibration                0.70     1.92     %       extracted   A, C
 Cutoff error, 30 mismatch samples             2.12     4.49     %       schematic   B
+Cutoff error, gm/C 0.75 to 1.4 x tt                    2.39     %       model       L
 Cutoff error, code frozen at 27 C             1.04     1.83     %       extracted   D
 Calibrated code                      5        14       27               extracted   A, C
 Cutoff step per code (tt)                     11.3              kHz     extracted   A
@@ -144,6 +145,8 @@ I    ``make datasheet``, from the table of the whole bench, mean supply current
      from the reset's release to done
 J    the same run as A, bench startup, tt, slow and fast
 K    the same run as A, bench bias_loop, tt, slow and fast
+L    ``make model-calibration``, tt, the SAR on the model's replica and
+     comparator with every capacitance scaled, doc/records
 ===  ===========================================================================
 
 5. Calibration sequence
@@ -286,3 +289,29 @@ Cells besides fill                 164
 The worst setup path runs from rst_n to pd within port budgets of 200 ns at
 the inputs and outputs, so the setup slack mostly reflects those budgets.
 The figures are from ``signoff sim signoff/namur_lowpass.toml sar_flow``.
+
+11. Behavioural model
+=====================
+
+model/namur_lowpass.va is a Verilog-A model of the filter for system
+simulation, compiled by OpenVAF. It holds the trim DAC and the bias's rppd
+drift, the biquad with tanh transconductors, the mirror pole-zero pair and
+its node capacitances, the follower, and white and flicker noise, with
+stand-ins for the replica and the comparator. It is continuous-time only.
+Its parameters are set at each corner from block simulations (``make model
+CORNER=tt``). The table below compares its cutoff with the transistors at
+three codes, with the extracted core.
+
+=====  ======================  ======================  ======================
+Code   tt, transistors/model   slow                    fast
+=====  ======================  ======================  ======================
+0      312.5 / 312.9 kHz       245.4 / 248.0 kHz       407.2 / 404.4 kHz
+14     496.5 / 495.5 kHz       398.0 / 401.6 kHz       629.0 / 621.4 kHz
+31     662.7 / 665.1 kHz       537.2 / 543.8 kHz       824.7 / 821.9 kHz
+=====  ======================  ======================  ======================
+
+The worst difference is 0.36% at tt, 1.23% at slow and 1.21% at fast
+(``signoff sim signoff/namur_lowpass.toml model --corner CORNER``). The
+model's output noise lies within 8% of the transistors' at the three
+corners. Its distortion is the cells' tanh alone (-92.5 dBc for 50 mV at
+tt), so it does not predict the THD of section 4.

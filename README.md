@@ -151,6 +151,7 @@ signoff/pending are still open. Other targets are listed below.
 | `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
 | `make model CORNER=slow` | the model bench at one corner (section 6) |
 | `make records` | every model record of section 6.4 at tt, slow and fast, outside CI (`make model-cutoff` for one) |
+| `make datasheet` | the whole, frozen and noise benches at tt, slow and fast, then the datasheet's curves and area estimate from doc/datasheet.py, outside CI |
 
 ## 3. Drawn core
 
@@ -388,4 +389,4 @@ The repository holds the following folders.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawn biquad core (biquad.py) and the project's own layout rules (rules.py) |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review table, design notes, and the model records (records/) |
+| doc/ | the datasheet (datasheet.rst) with its curves and their generator (datasheet.py), the design review table, the failures, and the model records (records/) |
