@@ -18,6 +18,9 @@ XM4 out d1  vdd vdd sg13_lv_pmos w=60u l=1u ng=8   $ and weak for fm above 8 MHz
 * The tail is a stack of two 4 um halves on one gate, inside the kit's valid
 * length. W/L of 1.25 keeps VDSAT low enough for 4 U_T of margin on the
 * upper half at ff, 105 C, where a 3/12 um tail had none.
+* make size gives the same 80 um2 as 8/10 um, which holds that margin only
+* at the current the calibration sets at fast. 10/8 um keeps it at the
+* gm_cell bench's 2.9 uA there too and is kept.
 XM6  cs  en  t   vss sg13_lv_nmos w=1u  l=0.5u        $ copied 1:1 by the line diode
 XM5A t   vbn t5  vss sg13_lv_nmos w=10u l=4u          $ 80 um2 for the tail match
 XM5B t5  vbn vss vss sg13_lv_nmos w=10u l=4u          $ copied 1:1 by the line diode

@@ -348,3 +348,47 @@ lowest supply, and M5A reads VDS - VDSAT 0.11 V short of 4 U_T (``make
 crossings``, biquad bench at ss_hot). The tail is the 10/4 um stack above; no
 attempt has been made at this corner yet, and it stands in the
 saturation_margins row of signoff/pending.
+
+1.10 Sizing against the design as built
+---------------------------------------
+
+**The program's cutoff lay 12.4% above its own ngspice check.** ``make size``
+predicted 500 kHz where ngspice gave 445 kHz, Q 0.700 against 0.742, and a
+tail current of 1.49 uA where the cells carry about 2.2 uA. Its fits spanned
+whole gm/ID bands and missed the pair's moderate inversion, its mirror pole
+counted only the mirror's own gate capacitance, and its node totals left out
+the wiring and the follower. A third pass now refits every device around its
+own bias, the cell's lag at f0 counts the drains, junctions and wiring on d1
+and the pair's own transcapacitance, the pairs' gate-source capacitances
+bridge their inputs, the extracted core's wiring loads m, x and d1, and f0
+and C2/C1 are corrected to the full small-signal response. The errors are
+now 0.4% on f0, -0.3% on Q, -0.2% on noise and -2.5% on the supply (``make
+size``, tt), and the tail current is 2.11 uA.
+
+**The program put C1 at 10 pF.** With the capacitor free, it traded the
+pair's lag for capacitance and saved about 5% of the current with 70% more
+capacitor area, which the replica's CA and CB double again. The node total
+of C1 is now held at the plan's 6.0 pF.
+
+**No design of saturated devices existed.** With the mirror at 60 um2 and C1
+at 6 pF, the first pass was infeasible with saturation fits, and so was the
+second with band fits. Both passes now let every limit stretch by one
+factor s, penalised as 100 uA s^8 (9.6% and 1.6%), and the third pass with
+local fits ends with none.
+
+**SLSQP stopped on its line search.** On flat optima it reported a positive
+directional derivative at a feasible point from one start and converged from
+others. The solver now restarts from seeded points and takes a feasible stop
+once two starts agree on the objective.
+
+**The local refits flipped between two follower widths.** The kit gives an
+odd finger count more drain area per finger than an even one, so each
+solution changed the follower's junction and the next moved back. The
+follower's fingers now come in pairs.
+
+**The tail's inversion floor took 3 uA a tail.** The program held the tail's
+VGS at 0.30 V at typical, 0.18 V at ff, 105 C plus a fixed 0.12 V shift,
+which the cells' tail (0.27 V at typical, 0.20 V at ff, 105 C) does not
+meet, and with the tail's match area this forced about 3 uA into each tail.
+VGS and VDSAT at the corners now come from sweeps at ff, 105 C and at ss,
+-40 C, taken at the currents that the calibration sets there.

@@ -23,15 +23,23 @@ def _check(inputs, output):
     return inputs, output
 
 
-def fit_monomial(inputs, output):
-    """c and exponents a of y = c prod x_i^a_i, least squares on log y.
+def fit_monomial(inputs, output, weights=None):
+    """c and exponents a of y = c prod x_i^a_i, least squares on log y,
+    optionally weighted per point.
 
-    Returns (c, a, rms_log_error)."""
+    Returns (c, a, rms_log_error), the error weighted like the fit."""
     inputs, output = _check(inputs, output)
+    if weights is None:
+        weights = np.ones(len(output))
+    weights = np.asarray(weights, dtype=float)
+    if weights.shape != output.shape or (weights < 0).any() or not weights.any():
+        raise FitError("weights must be one non-negative value per point")
+    root = np.sqrt(weights)
     design = np.column_stack([np.ones(len(output)), np.log(inputs)])
-    solution, *_ = np.linalg.lstsq(design, np.log(output), rcond=None)
+    solution, *_ = np.linalg.lstsq(design * root[:, None], np.log(output) * root, rcond=None)
     residual = design @ solution - np.log(output)
-    return float(np.exp(solution[0])), solution[1:], float(np.sqrt(np.mean(residual ** 2)))
+    error = np.sqrt(np.sum(weights * residual ** 2) / np.sum(weights))
+    return float(np.exp(solution[0])), solution[1:], float(error)
 
 
 def fit_posynomial(inputs, output, terms=2, seed=1):
@@ -67,3 +75,25 @@ def evaluate(monomials, values):
     """Value of a fitted posynomial at one point."""
     values = np.asarray(values, dtype=float)
     return float(sum(c * np.prod(values ** a) for c, a in monomials))
+
+
+def fit_tangent(inputs, output, center, weights):
+    """Monomial that touches a weighted quadratic fit of log y in log x at
+    center: its value and slopes there. Returns (c, a, rms_log_error), the
+    error that of the quadratic fit."""
+    inputs, output = _check(inputs, output)
+    weights = np.asarray(weights, dtype=float)
+    logs = np.log(inputs) - np.log(np.asarray(center, dtype=float))
+    count = logs.shape[1]
+    columns = [np.ones(len(output))] + [logs[:, k] for k in range(count)]
+    columns += [logs[:, j] * logs[:, k] for j in range(count) for k in range(j, count)]
+    design = np.column_stack(columns)
+    if len(output) <= design.shape[1] + 1:
+        raise FitError("too few points for a quadratic fit")
+    root = np.sqrt(weights)
+    solution, *_ = np.linalg.lstsq(design * root[:, None], np.log(output) * root, rcond=None)
+    residual = design @ solution - np.log(output)
+    error = np.sqrt(np.sum(weights * residual ** 2) / np.sum(weights))
+    slopes = solution[1:count + 1]
+    scale = float(np.exp(solution[0] - np.sum(slopes * np.log(np.asarray(center, dtype=float)))))
+    return scale, slopes, float(error)

@@ -15,6 +15,9 @@ import numpy as np
 from scipy.optimize import minimize
 
 
+SEED = 1
+
+
 class ProgramError(RuntimeError):
     """A program that is malformed, infeasible or did not converge."""
 
@@ -52,6 +55,21 @@ def power(mono, exponent):
     return [(c ** exponent, {name: p * exponent for name, p in a.items()})]
 
 
+def condense(poly, values):
+    """Monomial that touches poly at values and lies below it elsewhere
+    (arithmetic-geometric mean), for a posynomial on the large side."""
+    parts = [c * math.prod(values[name] ** p for name, p in a.items()) for c, a in poly]
+    total = sum(parts)
+    coefficient = 1.0
+    exponents = {}
+    for (c, a), part in zip(poly, parts):
+        share = part / total
+        coefficient *= (c / share) ** share
+        for name, p in a.items():
+            exponents[name] = exponents.get(name, 0.0) + share * p
+    return [(coefficient, exponents)]
+
+
 def value(poly, values):
     return sum(c * math.prod(values[name] ** p for name, p in a.items()) for c, a in poly)
 
@@ -84,7 +102,7 @@ class _Compiled:
         return (weight / weight.sum()) @ self.matrix
 
 
-def solve(objective, constraints, equalities=(), bounds=None, start=None, tolerance=1e-6):
+def solve(objective, constraints, equalities=(), bounds=None, start=None, tolerance=1e-6, restarts=3):
     """Minimise a posynomial; returns (values, objective value)."""
     names = sorted({name for poly in [objective, *constraints, *equalities]
                     for _, a in poly for name in a})
@@ -105,10 +123,25 @@ def solve(objective, constraints, equalities=(), bounds=None, start=None, tolera
     terms = [{"type": "ineq", "fun": (lambda y, f=f: -f(y)), "jac": (lambda y, f=f: -f.gradient(y))}
              for f in inequalities]
     terms += [{"type": "eq", "fun": f, "jac": f.gradient} for f in equal]
-    result = minimize(goal, y0, jac=goal.gradient, bounds=log_bounds, constraints=terms,
-                      method="SLSQP", options={"maxiter": 500, "ftol": 1e-12})
-    worst = max([f(result.x) for f in inequalities] + [abs(f(result.x)) for f in equal] + [-1.0])
-    if not result.success or worst > tolerance * 10:
+    # SLSQP can stop on a line search at or short of the optimum. It restarts
+    # from seeded points in the bounds, and a feasible stop is taken once two
+    # starts agree on the objective.
+    generator = np.random.default_rng(SEED)
+    stops = []
+    for _ in range(restarts + 1):
+        result = minimize(goal, y0, jac=goal.gradient, bounds=log_bounds, constraints=terms,
+                          method="SLSQP", options={"maxiter": 500, "ftol": 1e-12})
+        worst = max([f(result.x) for f in inequalities] + [abs(f(result.x)) for f in equal] + [-1.0])
+        feasible = worst <= tolerance * 10
+        if feasible and result.success:
+            break
+        if feasible and any(abs(result.fun - other) < 1e-8 for other in stops):
+            break
+        if feasible:
+            stops.append(result.fun)
+        y0 = np.array([generator.uniform(low, high) if low is not None else y for (low, high), y
+                       in zip(log_bounds, y0)])
+    else:
         raise ProgramError(f"no feasible optimum: {result.message} (worst constraint log {worst:.2e})")
     values = {name: float(math.exp(y)) for name, y in zip(names, result.x)}
     return values, float(math.exp(goal(result.x)))

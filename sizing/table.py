@@ -6,7 +6,8 @@ import math
 
 import numpy as np
 
-REQUIRED = ["w_um", "l_um", "vds", "vsb", "vgs", "id", "gm", "gds", "cgg", "gmb"]
+REQUIRED = ["corner", "w_um", "l_um", "vds", "vsb", "vgs", "id", "gm", "gds", "cgg", "gmb",
+            "cgs", "cdg", "cov", "cj", "vdsat", "sth", "sfl"]
 
 
 class TableError(ValueError):

@@ -139,7 +139,7 @@ signoff/pending are still open. Other targets are listed below.
 
 | target | does |
 |---|---|
-| `make size` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos, fits, and the geometric program, with a table of model against simulation |
+| `make size` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at tt, fast and slow, fits, and the geometric program, with tables of model against simulation (section 4) |
 | `make sim CORNER=slow TEMP=105` | every bench at one corner through `signoff sim` (`BENCH=whole` for one) |
 | `make cal` | the whole bench at tt |
 | `make layout` | draws the biquad core into build/gds/biquad.gds and writes doc/biquad_layout.png |
@@ -168,42 +168,98 @@ from layout/biquad.py.
 
 ## 4. Sizing
 
-`make size` sweeps sg13_lv_nmos and sg13_lv_pmos at typical over length,
-gate voltage, drain voltage and source-bulk voltage, fits monomial models of
-gm, gds, gate capacitance and VGS per width in log space, and solves the
-biquad's geometric program in convex log form with scipy (Yoon et al.,
-"Design Optimization of Gm-C Filters via Geometric Programming", Sect. 4).
-Every device is first solved with its saturation model. Devices whose gm/ID
-bound is active are refitted with subthreshold models and the program is
-solved again. The noise constraint's pole term g_m2 C1 + (g_ds1 + g_ds5) C2
-is handled by bisection on the pole proximity until the assumed and solved
-ratios agree within 1%. The program minimises the supply current of the two
-cells and the follower under f0, Q, the mirror pole (8 MHz), the follower
-pole, matching areas, VGS and headroom limits at the corners, gm/ID and
-noise. It ends with a table of model against ngspice in the form of that
-paper's Table 3.
+`make size` sizes the gm cells and the follower by geometric programming
+(Yoon et al., "Design Optimization of Gm-C Filters via Geometric
+Programming", Sect. 4). It sweeps sg13_lv_nmos and sg13_lv_pmos in ngspice
+at typical, at ff and 105 C and at ss and -40 C, over length (0.5 to 10 um),
+gate, drain and source-bulk voltage, and reads gm, gmb, gds, the gate,
+transcapacitance, overlap and junction capacitances, VDSAT and the drain
+noise at 100 Hz and 1 MHz. Monomial models per um of width in current
+density and length are fitted in log space, and the program minimises the
+supply current of the two cells and the follower in convex log form with
+scipy.
 
-The last run of `make size` (typical, 27 C) gave the following table.
+Every device is first solved with its saturation fit. Devices whose gm/ID
+bound is active are refitted with subthreshold fits and the program is
+solved again (Sect. 4.1). A third pass refits every device around its own
+bias, as the monomial that touches a quadratic fit of the sweep there, and
+repeats until the sizes hold still. It follows the pair into moderate
+inversion (gm/ID 12.4, 38% of its peak), where neither band fit holds. The
+band fits admit no design on their own, so in the first two passes every
+limit may stretch by one heavily penalised factor (9.6% and 1.6% in the
+last run), and the third pass ends with none. The noise limit's pole term
+g_m2 C1 + (g_ds1 + g_ds5) C2 is handled by bisection on the pole proximity
+until the assumed and solved ratios agree within 1% (Sect. 4.2). The f0
+and C2/C1 equalities are corrected until the full small-signal response
+gives 500 kHz and Q = 0.707.
+
+The program holds the following limits, at typical unless a corner is
+named. Corner limits are taken at the current that the calibration sets
+there, where gm/C holds with the capacitors at bcs (fast) or wcs (slow).
+
+| limit | value | binding in the last run |
+|---|---|---|
+| cell lag at f0, as an effective pole f0 / (2 lag) | at least 8 MHz | yes |
+| follower pole, 2 pF load, its own source junction and the sink's drain | at least 7.5 MHz (6 MHz with 25% for the corners) | yes |
+| node total of C1 | at most 6.0 pF (the plan's capacitor area, also CA and CB) | yes |
+| mirror area | at least 60 um2 | yes |
+| pair offset, 3 sigma | at most 5 mV | yes |
+| tail current sigma | at most 0.6% | yes |
+| mirror diode VSG at fast | at least 4 U_T + 50 mV | yes |
+| tail VDS - VDSAT at fast and slow, two-half stack | at least 4 U_T | at fast |
+| pair output device VGS and tail VGS at fast | at least 4 U_T + 50 mV | no |
+| pair input device VDS and sink VDS at slow | at least 4 U_T + 50 mV | no |
+| noise at x, 100 Hz to 1 MHz | at most 125 uVrms (half the specification's limit) | no |
+| finger width, segment length | at most 10 um, mirror fingers in fours, follower fingers in pairs, tail in two halves | |
+
+The cell lag counts the mirror pole at d1 (both mirror gates with their
+source overlaps, M4's gate-drain overlap, the drain junctions of M3 and M1
+with the kit's finger geometry, M1's gate-drain overlap and 28 fF of
+wiring), M4's gate-drain feed and the pair's own transcapacitance. The
+`gm_cell` bench reads the same lag as fm_eff_mhz, 8.5 MHz at tt, slow and
+fast. The nodes m and x take the pair gates, whose gate-source halves sit
+in series between the two inputs of each cell, the output drains, the
+follower and the extracted core's wiring (159 fF on m and 145 fF on x,
+43.5 fF of it between them, from `signoff sim signoff/biquad.toml core
+--corner tt`). The sink is sized with the vbs line in cells/bias.spice and
+taken as given.
+
+The last run of `make size` (typical, 27 C) gave the following comparison,
+in the form of that paper's Table 3. The program's figures are model
+figures, and ngspice simulates the program's sizes as schematic devices in
+their fingers and segments, with the same wiring as estimated loads and the
+tails and the sink fed from ideal currents into their own copies.
 
 | figure | target | program | ngspice | error |
 |---|---|---|---|---|
-| f0 | 500 kHz | 500.0 kHz | 445.0 kHz | 12.4% |
-| Q | 0.707 | 0.700 | 0.742 | -5.8% |
-| noise at x, 100 Hz to 1 MHz | 80 uVrms or less | 80.0 uVrms | 80.9 uVrms | -1.2% |
-| supply of the two cells | least | 2.99 uA | 3.06 uA | -2.5% |
+| f0 | 500 kHz | 500.0 kHz | 498.2 kHz | 0.4% |
+| Q | 0.707 | 0.707 | 0.709 | -0.3% |
+| noise at x, 100 Hz to 1 MHz | 125 uVrms or less | 107.9 uVrms | 108.1 uVrms | -0.2% |
+| supply of the two cells and the follower | least | 7.04 uA | 7.23 uA | -2.5% |
 
-In the second pass the mirror and follower took subthreshold models, and
-the pair and tail kept saturation models. The pair came out at 2.81/2.85 um
-with 0.75 uA per device, the mirror at 43.7/1.37 um, the tail at 4.36/8.26 um,
-C1 = 7.35 pF and C2 = 3.67 pF. The f0 error comes from the pair's moderate
-inversion, at the edge of its saturation fit.
+The supply reads 2.5% high in ngspice, mostly because the sink copies its
+fixture diode with 0.2 V more VDS. The table below gives the sizes (W/L in um) of
+the last run, rounded to 0.5 um and whole capacitor units, beside those in
+cells/.
 
-The cells were sized at the bench from there. The program's mirror pole
-counts only the mirror's own gate capacitance, so the cells needed about
-1.1 uA per pair device, against the program's 0.75 uA, to reach 8 MHz with
-the pair's drain and the diode's wiring included (``gm_cell`` bench, fm of
-9.3 MHz at tt). The cells' devices and the reason for each size are given
-beside each device in cells/.
+| device | program | rounded | cells/ |
+|---|---|---|---|
+| pair M1, M2 | 1.89/5.81 | 2/6 | 2/6 |
+| mirror M3, M4 | 57.1/1.05, 8 fingers | 60/1, 8 fingers | 60/1, 8 fingers |
+| tail M5A, M5B | 8.07/9.70, two halves | 8/10, two 5 um halves | 10/8, two 4 um halves |
+| follower M1 | 60.2/0.5, 8 fingers | 60/0.5, 8 fingers | 40/0.5, 4 fingers |
+| follower sink M2 | given | 8/8 | 8/8 |
+| C1, C2 drawn | 5.760 pF, 2.577 pF | 31 and 14 units | 31 and 14 units |
+| tail current | 2.108 uA | | 2.17 uA at code 14, half cell off (`bias_dc`, tt) |
+| follower current | 2.828 uA | | 2.67 uA (`bias_dc`, tt) |
+
+The rounded design gives f0 495.5 kHz against 493.7 kHz in ngspice, Q 0.710
+against 0.712 and noise 106.9 against 107.0 uVrms. Two sizes in cells/
+differ on purpose, as noted beside the devices. The tail's 10/8 um keeps
+4 U_T on its upper half at ff, 105 C at the `gm_cell` bench's 2.9 uA,
+where the program's 8/10 um holds it only at the calibrated 2.5 uA. The
+follower's 40/0.5 um needs 0.8% more current than 60/0.5 um for the same
+pole and loads x with a third less gate.
 
 ## 5. Layout of the repository
 
