@@ -345,9 +345,23 @@ The row stays in signoff/pending.
 **The tail M5A is short of 4 U_T at ss, 1.08 V, 105 C.** At that crossing the
 calibration takes code 27, so the tail carries its largest current at the
 lowest supply, and M5A reads VDS - VDSAT 0.11 V short of 4 U_T (``make
-crossings``, biquad bench at ss_hot). The tail is the 10/4 um stack above; no
-attempt has been made at this corner yet, and it stands in the
-saturation_margins row of signoff/pending.
+crossings``, biquad bench at ss_hot). The tail is the 10/4 um stack above.
+Each attempt below changed the gm cell's tail, or its switch, together with
+the bench's copy of it, and was judged by ``signoff sim benches/crossings.toml
+biquad --corner ss_hot --schematic`` (M5A's VDS - VDSAT less 4 U_T).
+
+1. Halves of 14/4 um (W/L 1.75): -0.098 V. At fast the margin rose from
+   0.006 to 0.043 V.
+2. Halves of 20/4 um (W/L 2.5): -0.085 V, with twice the tail's area.
+3. Halves of 10/2 um (W/L 2.5, half the area and so a larger tail
+   mismatch): -0.085 V.
+
+Widening the tail's switch M6 from 1/0.5 um to 4/0.5 um or 10/0.13 um gave
+-0.101 and -0.097 V. A denser tail lowers VDSAT only slowly in moderate
+inversion, and the tail's VDS is what the pair's VGS leaves below the
+0.7 V common mode at 3.8 uA. A lower pair VGS needs a wider pair, which moves
+the gm law, the mirror pole and the drawn core, so none was kept. The best
+figure is -0.085 V.
 
 1.10 Logic flow
 ---------------
