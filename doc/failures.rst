@@ -351,7 +351,7 @@ the bench's copy of it, and was judged by ``signoff sim benches/crossings.toml
 biquad --corner ss_hot --schematic`` (M5A's VDS - VDSAT less 4 U_T).
 
 1. Halves of 14/4 um (W/L 1.75): -0.098 V. At fast the margin rose from
-   0.006 to 0.043 V.
+   0.032 to 0.043 V (biquad bench, fast).
 2. Halves of 20/4 um (W/L 2.5): -0.085 V, with twice the tail's area.
 3. Halves of 10/2 um (W/L 2.5, half the area and so a larger tail
    mismatch): -0.085 V.
