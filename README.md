@@ -29,6 +29,10 @@ trim the shared bias current, then power down. The filter runs from 1.08 to
                   v out (2 pF)
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
+electrical characteristics over corners and crossings, the calibration
+sequence, power-down and area.
+
 ## 1. Results
 
 The table lists each row of the specification with its latest figure, from
