@@ -21,7 +21,7 @@ task of sar_tb it returned true for fully known outputs, so every clock edge
 counted as a failure. The reset test now uses the reduction-XOR compare
 ``(^vector) === 1'bx``.
 
-**Done came one clock earlier than the plan's table.** sar_tb expected 118
+**Done came one clock earlier than the architecture's table.** sar_tb expected 118
 clocks from reset release to done. The last decision and the power-down share
 one clock edge, so the count is 32 + 5 x 17 = 117 and done rises 129 us after
 the start of the supply ramp. The testbench now expects 117.
@@ -423,7 +423,7 @@ stand-in set code 12.
 placed on CB in the calibration record's deck.
 
 **The calibration record ran the half cell the wrong way round.** It held
-the half cell on during the trials and off at done, as the plan's
+the half cell on during the trials and off at done, as the architecture's
 calibration section describes, while sar_cal holds it off during the trials
 and on outside them, which rounds the result. The record now follows
 sar_cal.
@@ -469,7 +469,7 @@ size``, tt), and the tail current is 2.11 uA.
 **The program put C1 at 10 pF.** With the capacitor free, it traded the
 pair's lag for capacitance and saved about 5% of the current with 70% more
 capacitor area, which the replica's CA and CB double again. The node total
-of C1 is now held at the plan's 6.0 pF.
+of C1 is now held at the architecture's 6.0 pF.
 
 **No design of saturated devices existed.** With the mirror at 60 um2 and C1
 at 6 pF, the first pass was infeasible with saturation fits, and so was the

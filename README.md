@@ -260,7 +260,7 @@ there, where gm/C holds with the capacitors at bcs (fast) or wcs (slow).
 |---|---|---|
 | cell lag at f0, as an effective pole f0 / (2 lag) | at least 8 MHz | yes |
 | follower pole, 2 pF load, its own source junction and the sink's drain | at least 7.5 MHz (6 MHz with 25% for the corners) | yes |
-| node total of C1 | at most 6.0 pF (the plan's capacitor area, also CA and CB) | yes |
+| node total of C1 | at most 6.0 pF (the capacitor area of the architecture, also CA and CB) | yes |
 | mirror area | at least 60 um2 | yes |
 | pair offset, 3 sigma | at most 5 mV | yes |
 | tail current sigma | at most 0.6% | yes |
