@@ -179,10 +179,51 @@ and the two start errors have opposite signs.
    -0.180% at tt and -0.352% at slow, with swing_err_pct moved by -0.16% at
    slow. Not kept.
 
-Two directions are not tried yet: parking the cell as a follower on the tap
-during rst, join and compare, so that no cell current reaches the taps, and a
-reset that sets CA to a fixed level before rlo so that its step forgets the
-previous trial. Still open.
+2. The cell was parked as a follower during rst, join and compare. Its
+   non-inverting input took the tap that the capacitor of the next phase
+   starts on (r_lo in rst, rm in join and compare), its inverting input took
+   its own output, and the output left the taps, held on rm only while
+   powered down. No cell current then reaches the taps. The figures below
+   are from ``signoff sim signoff/namur_lowpass.toml replica --corner C``
+   (schematic).
+3. On top of attempt 2, CA was first set to top (vref through the divider's
+   supply switch) at the start of rst and only then to r_lo, so that its
+   step no longer carried the previous trial's end level. The pulse came
+   from a 0.15/10 um NMOS discharging 0.29 pF inside the block, and a strong
+   reset switch joined CA to top for its length.
+
+The following table compares both attempts with the design as it stands.
+
+================================  =========  =========  =========
+figure, corner                    design     attempt 2  attempt 3
+================================  =========  =========  =========
+offset_shift_pct, tt              -0.161     -0.116     -0.073
+offset_shift_pct, slow            -0.471     -0.370     -0.250
+offset_shift_pct, fast            -0.059     -0.038     -0.018
+start_shift_mv, slow              -0.447     -0.323     -0.150
+offset_cell_pct, slow             -0.103     -0.103     -0.103
+decision_mv, tt                   1.012      0.726      0.977
+swing_err_pct, tt                 -3.84      -3.78      -3.74
+swing_err_pct, slow               -3.70      -3.68      -3.73
+swing_err_pct, fast               -4.63      -4.41      -4.28
+step_mv, tt                       85.56      85.56      85.53
+step_mv, slow                     83.05      83.05      83.02
+step_mv, fast                     88.03      88.03      87.98
+cb_ca_pct, tt                     0.0036     0.0039     -0.036
+cb_ca_pct, slow                   0.0126     0.0122     -0.025
+cb_ca_pct, fast                   0.0023     0.0022     -0.041
+ivdd_pd_na, fast                  162        162        190
+================================  =========  =========  =========
+
+Neither attempt was kept, because both still miss at slow. Attempt 3 also
+moved cb_ca_pct ten times further from zero, since its reset switch loads CA
+and not CB, and drew 28 nA more while powered down at fast. In both the pair's
+transient margin (vds_margin_pair_in) fell by about 0.06 V and stayed above
+4 U_T, and the other margins moved by 0.02 V or less. At slow the cell
+alone accounts for -0.103% (offset_cell_pct, from its DC currents at the
+integration levels with and without the shift), which no reset removes, so
+start levels alone cannot bring that corner within 0.1%. The row stays in
+signoff/pending with -0.47% at slow.
 
 **The swing reads 10 to 16% above 12 T gm Vs / CA.** The gm cell's output
 resistance is about 5 MOhm, not the 100 MOhm that the budget assumed. A
@@ -295,6 +336,81 @@ split between CB's start on r_mid and a capacitor step that CI gives CA once
 intb starts, so both halves run the cell output over nearly the same range,
 and the output conductance lowers the decision as it lowers the filter's
 cutoff.
+
+**The calibration lands one code beside the code nearest 500 kHz.** Over
+the fifteen points of fc_cal and fc_cal_range the code is one off at seven,
+and the calibrated cutoffs lie mostly below 500 kHz. The whole bench at tt
+(``signoff sim signoff/namur_lowpass.toml whole --corner tt -j 2``,
+extracted core) gave the following codes. The fractional code of 500 kHz is
+interpolated from the bench's own AC cutoffs with the half cell on.
+
+=======================  ====  =====  ======  ==========  ==================
+point                    code  ideal  fc kHz  500 kHz at  replica flip, units
+=======================  ====  =====  ======  ==========  ==================
+27 C, 1.2 V              14    14     496.5   14.32       -0.82 to +0.18
+-40 C, 1.08 V            14    15     491.6   14.73       -1.23 to -0.23
+-40 C, 1.32 V            13    14     491.6   13.70       -1.20 to -0.20
+105 C, 1.08 V            16    15     509.6   14.99       +0.51 to +1.51
+105 C, 1.32 V            14    14     499.3   14.07       -0.57 to +0.43
+=======================  ====  =====  ======  ==========  ==================
+
+The SAR truncates with the half cell off and adds it at done, so code c
+means that the replica flips between c and c + 1 units. The last column
+bounds that flip against the current the filter needs for 500 kHz (the
+fractional code plus the half cell).
+
+The half cell explains none of it. In the model bench's DAC run (``model
+--corner tt``) code 14 with the half cell on lies 0.502 units above code 14
+with it off, where the local code step is 1.002 units. The fitted h of 0.42
+is an artefact of the fit: the DAC bows by +0.080 units at code 14 against
+its straight line (-0.156 and -0.102 units at codes 0 and 31), and with a
+single half-off point the least-squares fit puts that bow into h.
+
+The rest is no constant offset either, because the bounds of the five
+points share no value. The replica flips at least 0.23 units below the
+filter's need at -40 C and at least 0.51 units above it at 105 C and
+1.08 V, so the offset moves by at least 0.74 units (2.6% of the tail current,
+about 1.6% of gm) between those points, and it is deterministic, not
+noise-like. Two mechanisms were ruled out. vbn settles to within 0.03 mV
+(0.01 code) of its final level before every inta of the calibration
+transients, and the start levels' share of the replica's decision
+(decision_mv less swing_mv plus vth_mv, ``replica`` bench at tt, and with
+``--at temp=-40 --at vdd=1.08`` and ``--at temp=105 --at vdd=1.08``) is
+0.42, 0.49 and 0.45 mV at -40, 27 and 105 C. The sign follows the cell's
+output conductance. go/gm rises with temperature, and with CB's mean level
+about 20 mV below CA's the replica lowers its decision by about 0.9 go/gm,
+more than the filter's cutoff falls, which would give this sign. Two
+attempts were made.
+
+1. CI and CIB from 27.41 to 27.52 um, which raises the threshold by about
+   0.25 units. Every code and cutoff of the five tt points stayed as it
+   was, which narrows the bounds (-0.82 to -0.07 units at 27 C, -1.23 to
+   -0.48 at -40 C and 1.08 V, +0.51 to +1.26 at 105 C and 1.08 V), so the
+   offset moves by about 1 unit over temperature. Not kept.
+2. The halves' mean levels were brought together. r_mid moved from 612 to
+   628 units (XRS 7.2 kohm, so the Thevenin still matches r_lo's), CI and
+   CIB shrank to 24.59 um, and 12.17 um capacitors on CA and CB keep the node
+   totals at 11.96 pF (ca_pf). CI was re-centred so that decision_mv stays
+   1.02 mV at tt (``replica`` bench), and swing_err_pct went from -3.84 to
+   -1.46%. At tt the 105 C, 1.08 V point moved to code 15 (500.1 kHz), the
+   others stayed, and fc_cal_range fell from 1.92 to 1.69%. The bounds now
+   share -0.49 to -0.23 units. At slow (``--corner slow -j 2``) the codes
+   were 25, 24, 27 and 25 against 26, 24, 27 and 26 at -40 C 1.08 V, -40 C
+   1.32 V, 105 C 1.08 V and 105 C 1.32 V, with the worst cutoff 491.4 kHz
+   (1.73%, as before). Those bounds share -0.78 to -0.57 units, so what is
+   left there is a replica target about 0.6 units below the filter's.
+   At fast (``--corner fast -j 2``) the codes were 5, 6, 5 and 6 against 5,
+   6, 6 and 6 at 1.32 V 105 C, -40 C 1.08 V, -40 C 1.32 V and 105 C 1.08 V,
+   the first being the corner's own point, with the worst cutoff 491.1 kHz
+   (1.79%, as before).
+
+Attempt 2 was not kept. It gains one point at tt, but the worst figure at
+slow stays 1.73%, the design's slow and fast points were not rerun point by
+point here, and the replica, model and mismatch benches were not run with
+it. With the trend reduced, the remaining offset is a target below the
+filter's by 0.23 to 0.49 units at tt and 0.57 to 0.78 units at slow, which a
+re-centred CI on top of attempt 2 would address. The row stays in
+signoff/pending.
 
 **CB read 12% away from CA at slow in the replica bench.** The bench's probe
 operating point did not settle on CB's own node; with rshunt on the
