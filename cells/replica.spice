@@ -149,7 +149,7 @@ XS12 out_b rm  hold free   vdd vss replica_tgw
 
 * threshold step on CA
 * The threshold is split between the start of CB on r_mid, 36 units above
-* r_lo, and a step of 66 units that CI gives CA when intb starts, after CA
+* r_lo, and a step of 68 units that CI gives CA when intb starts, after CA
 * has left the cell. The halves then run the cell output over nearly the
 * same range, with CB's about 18 mV below CA's on average. The cell's output
 * conductance then lowers the decision by about 0.9 go/gm, as the filter's

@@ -384,6 +384,12 @@ The following table lists the parameters of the last runs
 | Cmx, Cinx (fF) | 72.1, 32.3 | 70.1, 29.3 | 75.0, 35.8 |
 | follower gain, pole (MHz) | 0.883, 7.23 | 0.886, 7.50 | 0.880, 8.27 |
 
+h is fitted with N0 and I_u, with code 14 with the half cell off as its one
+point, so it takes up the DAC's bow at code 14 (about 0.08 units). The half
+cell itself gives 0.50 units there (the model bench's DAC deck at tt, code
+14 with and without it), so the model's calibration rounds 0.08 units below
+the transistors'.
+
 Cinx is mostly gm1's gate-to-gate coupling through its common source. The
 model's cutoff ran 1.1 to 1.5% high at tt without it.
 
