@@ -408,9 +408,21 @@ Attempt 2 was not kept. It gains one point at tt, but the worst figure at
 slow stays 1.73%, the design's slow and fast points were not rerun point by
 point here, and the replica, model and mismatch benches were not run with
 it. With the trend reduced, the remaining offset is a target below the
-filter's by 0.23 to 0.49 units at tt and 0.57 to 0.78 units at slow, which a
-re-centred CI on top of attempt 2 would address. The row stays in
-signoff/pending.
+filter's by 0.23 to 0.49 units at tt and 0.57 to 0.78 units at slow.
+
+3. On top of attempt 2, CI and CIB were widened to 24.77 um (and the added
+   CA and CB capacitors narrowed to 11.80 um to keep the node totals), to
+   raise the target by about 0.4 units. At tt (``signoff sim
+   signoff/namur_lowpass.toml whole --corner tt -j 5``) both -40 C points
+   moved onto their ideal codes (15 and 14), and the 105 C, 1.08 V point went
+   back to code 16 against 15 (509.6 kHz, 1.92%), so one point of five is
+   off and the worst figure is the design's. Slow and fast were not run. Not
+   kept.
+
+The three attempts show a window at tt about 0.26 units wide that centring
+alone must hit, and a different offset at slow, so a single threshold step
+cannot put every point on its ideal code. The row stays in signoff/pending
+with the design's figures.
 
 **CB read 12% away from CA at slow in the replica bench.** The bench's probe
 operating point did not settle on CB's own node; with rshunt on the
