@@ -379,7 +379,7 @@ transients, and the start levels' share of the replica's decision
 0.42, 0.49 and 0.45 mV at -40, 27 and 105 C. The sign follows the cell's
 output conductance. go/gm rises with temperature, and with CB's mean level
 about 20 mV below CA's the replica lowers its decision by about 0.9 go/gm,
-more than the filter's cutoff falls, which would give this sign. Two
+more than the filter's cutoff falls, which would give this sign. Three
 attempts were made.
 
 1. CI and CIB from 27.41 to 27.52 um, which raises the threshold by about
