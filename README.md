@@ -80,9 +80,12 @@ biquad and the replica's cell, and a comparator offset sigma of 0.62 mV. noise
 and thd run at the code whose AC cutoff lies nearest 500 kHz, which is the
 calibrated code at tt and fast and one code above it at slow.
 
-On a fresh clone with an empty HOME, `.ci/run` took 851 s of wall time and
-88 minutes of CPU on 8 cores, against the 30 minutes that CI aims at. The
-sign-off of the whole circuit took 742 s of it.
+On a fresh clone with an empty HOME, `.ci/run` took 1240 s of wall time and
+130 minutes of CPU on 8 cores, against the 30 minutes that CI aims at. The
+sign-off of the whole circuit took 1082 s of it, with the model bench, the
+flow and the logic's co-simulation. Both sign-off runs ended in
+`SIGNOFF PASS`, with every row of the specification met and the four planted
+faults caught.
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
 prints that list. Design failures and their fixes are kept in
@@ -136,12 +139,16 @@ make test
 ```
 
 `make test` runs pytest on the measurement, sizing, device-range, rule,
-mismatch and model-fitting code and on the compiled model, draws the core and runs the project's own layout rules on it
+mismatch, model-fitting, flow-report and datasheet code and on the compiled
+model, draws the core and runs the project's own layout rules on it
 (`make rules`), then `signoff run signoff/namur_lowpass.toml` and
 `signoff run signoff/biquad.toml`, then the block benches at the three corners
-(`make blocks`), which print every saturation margin. The design is not
-signed off yet: the sign-off runs end in `SIGNOFF OPEN`, because the items in
-signoff/pending are still open. Other targets are listed below.
+(`make blocks`), which print every saturation margin. Both sign-off runs end
+in `SIGNOFF PASS`. The project's own open items in signoff/pending (the
+replica's tracking and offset case, the comparator's kickback and the
+saturation margins of the diodes and of the tail at one crossing) judge no
+row of the specification, and each has three recorded attempts. Other
+targets are listed below.
 
 | target | does |
 |---|---|
