@@ -37,6 +37,22 @@ def compile_logic(corner):
     return target
 
 
+def logic_bridges(vvp, vdd, driven):
+    """sar_cal in d_cosim behind bridges, reading l_clk, l_rst_n and l_cmp and
+    driving the nodes in driven, in the order of LOGIC_OUTPUTS."""
+    digital = " ".join("d" + name[1:] for name in LOGIC_OUTPUTS)
+    # One threshold for both levels: an unknown state between two thresholds
+    # turns each clock edge into two posedges in the Verilog.
+    return [
+        "aadc [l_clk l_rst_n l_cmp] [d_clk d_rst_n d_cmp] to_logic",
+        f".model to_logic adc_bridge(in_low={0.5 * vdd:g} in_high={0.5 * vdd:g})",
+        f"asar [d_clk d_rst_n d_cmp] [{digital}] sar_logic",
+        f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f"adac [{digital}] [{' '.join(driven)}] from_logic",
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} t_rise=2n t_fall=2n)",
+    ]
+
+
 def transient_deck(corner, vvp, tones=True):
     vdd = corner.vdd
     deck = bench.preamble(corner, "calibration transient", reltol=1e-3)
@@ -59,20 +75,7 @@ def transient_deck(corner, vvp, tones=True):
     else:
         deck += f"vin in_src 0 dc {corner.vcm:g}\n"
 
-    # logic in d_cosim behind bridges
-    # One threshold for both levels: an unknown state between two thresholds
-    # turns each clock edge into two posedges in the Verilog.
-    deck += "\n".join([
-        "aadc [l_clk l_rst_n l_cmp] [d_clk d_rst_n d_cmp] to_logic",
-        f".model to_logic adc_bridge(in_low={0.5 * vdd:g} in_high={0.5 * vdd:g})",
-        "asar [d_clk d_rst_n d_cmp] [" + " ".join("d" + name[1:] for name in LOGIC_OUTPUTS)
-        + "] sar_logic",
-        f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-        "adac [" + " ".join("d" + name[1:] for name in LOGIC_OUTPUTS) + "] ["
-        + " ".join(name + "_drv" for name in LOGIC_OUTPUTS) + "] from_logic",
-        f".model from_logic dac_bridge(out_low=0 out_high={vdd:g} t_rise=2n t_fall=2n)",
-        "",
-    ])
+    deck += "\n".join(logic_bridges(vvp, vdd, [name + "_drv" for name in LOGIC_OUTPUTS]) + [""])
     for name in LOGIC_OUTPUTS:
         deck += f"r{name} {name} {name}_drv 1k\n"
 

@@ -15,6 +15,7 @@ import calibration
 import lowpass_bench as bench
 import measure
 import model
+import model_fit
 
 VDD = 1.2
 TEMP = 27.0
@@ -39,7 +40,7 @@ TARGETS = [-1.5, 0.5, 4.4, 9.6, 13.5, 18.3, 22.7, 27.4, 30.6, 32.8]
 
 def gm_of(current):
     """The model's weak-to-moderate inversion gm law."""
-    return current / (2 * SLOPE * 0.025865) * 2 / (1 + math.sqrt(1 + 4 * current / SPEC_A))
+    return float(model_fit.ekv_gm(current, SLOPE, SPEC_A, TEMP))
 
 
 def swing(current, capacitance):
@@ -59,9 +60,8 @@ def nearest_code(target, half_units=0.5):
     return min(max(round(target - half_units), 0), bench.CODES - 1)
 
 
-def deck(vvp, capacitance):
+def deck(vvp, osdi, capacitance):
     outputs = calibration.LOGIC_OUTPUTS
-    digital = ["d" + name[1:] for name in outputs]
     edge = 5e-9
     return "\n".join([
         "* sar_cal against the Verilog-A model",
@@ -88,14 +88,9 @@ def deck(vvp, capacitance):
         "ncmp ca cb l_cmp vdd 0 nl_comparator",
         "nfilter in out tail 0 nl_filter",
         "cload out 0 2p",
-        "aadc [l_clk l_rst_n l_cmp] [d_clk d_rst_n d_cmp] to_logic",
-        f".model to_logic adc_bridge(in_low={VDD / 2:g} in_high={VDD / 2:g})",
-        f"asar [d_clk d_rst_n d_cmp] [{' '.join(digital)}] sar_logic",
-        f'.model sar_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-        f"adac [{' '.join(digital)}] [{' '.join(outputs)}] from_logic",
-        f".model from_logic dac_bridge(out_low=0 out_high={VDD:g} t_rise=2n t_fall=2n)",
+        *calibration.logic_bridges(vvp, VDD, outputs),
         ".control",
-        f"pre_osdi {vvp.parent / 'namur_lowpass.osdi'}",
+        f"pre_osdi {osdi}",
         f"tran 20n {STOP_S:g} 0 50n",
         "wrdata sar_model.txt " + " ".join(f"v({name})" for name in outputs[:6])
         + " v(l_done) v(out)",
@@ -117,12 +112,12 @@ def run(folder):
     """Every target in turn; returns the failure count and a line per run."""
     place = types.SimpleNamespace(folder=Path(folder))
     vvp = calibration.compile_logic(place)
-    model.compile_model(place)
+    osdi = model.compile_model(place)
 
     failures, lines = 0, []
     for target in TARGETS:
         capacitance = capacitance_for(target)
-        bench.run_ngspice(place, deck(vvp, capacitance), "sar_model")
+        bench.run_ngspice(place, deck(vvp, osdi, capacitance), "sar_model")
         code, last = final_state(place.folder)
         expected = nearest_code(target)
         problems = []
