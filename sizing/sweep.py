@@ -41,6 +41,12 @@ osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
 
 
+def write_spiceinit(folder):
+    """ngspice start-up file in folder: one thread and the kit's OSDI models."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    (Path(folder) / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+
+
 class SweepError(RuntimeError):
     """A sweep that did not run or gave no table."""
 
@@ -100,8 +106,7 @@ def run(folder):
     """Run every sweep in folder; returns the paths of the two tables."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    (folder / ".spiceinit").write_text(SPICEINIT.format(pdk=pdk))
+    write_spiceinit(folder)
     tables = {}
     for device in DEVICES:
         rows = []

@@ -6,6 +6,8 @@ import os
 import subprocess
 from pathlib import Path
 
+import sweep
+
 CAP_DENSITY_F_PER_UM2 = 1.5e-15
 SWITCH = "w=1u l=0.5u"
 
@@ -109,6 +111,8 @@ def simulate(design, folder, name="verify"):
     """f0, Q, noise at x and the supply current of the two cells and the follower."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # The sweeps may have run elsewhere, from tables given on the command line.
+    sweep.write_spiceinit(folder)
     (folder / f"{name}.cir").write_text(deck(design))
     result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder,
                             capture_output=True, text=True, timeout=300)
