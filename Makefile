@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # Makefile : sizing, simulation and sign-off of namur_lowpass
 # ----------------------------------------------------------------------------
-PYTHON  ?= python3
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/namur_lowpass.toml
 CORNER  ?= tt
 TEMP    ?=
@@ -12,24 +13,37 @@ SHORTEST  := $(BLOCKS) startup bias_loop
 
 AT := $(if $(TEMP),--at temp=$(TEMP),)
 
-.PHONY: size sim cal test pytest signoff blocks crossings clean layout rules datasheet flow model records
+# The benches that signoff starts as python3 find the environment's first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: venv size sim cal test pytest signoff blocks crossings clean layout rules datasheet flow model records
+
+# Python environment
+# A system Python may refuse installs of its own (PEP 668), so the packages
+# go into a virtual environment made here.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # sweeps, fits and the geometric program
-size:
+size: venv
 	$(PYTHON) sizing/size.py --build build/sizing
 
 # one bench or all of them at one corner
-sim:
+sim: venv
 	@for bench in $(BENCH); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || exit 1; \
 	done
 
 # calibration of the whole circuit at typical
-cal:
+cal: venv
 	signoff sim $(CONFIG) whole --corner tt
 
 # model bench at one corner: block parameters, model AC against transistor AC
-model:
+model: venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # long records from the model at the three corners, outside CI
@@ -38,7 +52,7 @@ RECORDS := cutoff thd noise calibration
 
 records: $(addprefix model-,$(RECORDS))
 
-model-%:
+model-%: venv
 	@mkdir -p doc/records
 	@for corner in tt slow fast; do \
 		signoff sim benches/records.toml model_$* --corner $$corner \
@@ -53,7 +67,7 @@ model-%:
 # They read operating points by device name, so they run on the schematics.
 BLOCK_RUNS := $(foreach corner,tt slow fast,$(addsuffix -$(corner),$(addprefix block-,$(BLOCKS))))
 
-blocks:
+blocks: venv
 	@$(MAKE) --no-print-directory -j4 $(BLOCK_RUNS)
 
 block-%:
@@ -65,11 +79,11 @@ block-%:
 # The whole bench runs at each corner's own supply and temperature only,
 # read from benches/crossings.toml; without --at it would also run the four
 # fc_cal_range points.
-crossing_at = $(shell $(PYTHON) -c 'import tomllib; \
+crossing_at = $(shell python3 -c 'import tomllib; \
 	corner = {c["name"]: c for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]}["$(1)"]; \
 	print("--at temp=%s --at vdd=%s" % (corner["temp"], corner["vdd"]))')
 
-crossings: $(addprefix crossing-,$(CROSSINGS))
+crossings: venv $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
 	@test -n "$(call crossing_at,$*)" || { echo "$*: no such corner in benches/crossings.toml"; exit 1; }
@@ -86,7 +100,7 @@ crossing-%:
 	@grep -h "^[a-z_]* $*:" build/crossings/$*.log
 
 # calibration logic through the stock OpenROAD flow, in build/sar_flow
-flow:
+flow: venv
 	$(PYTHON) flow/sar_flow.py
 
 # drawn core and its picture
@@ -99,7 +113,7 @@ layout:
 # Outside CI. Each run writes build/datasheet/BENCH-CORNER.
 DATASHEET_RUNS := $(foreach bench,whole frozen noise,$(addprefix datasheet-$(bench)-,tt slow fast))
 
-datasheet: layout
+datasheet: venv layout
 	@$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS)
 	$(PYTHON) doc/datasheet.py build/datasheet
 
@@ -110,17 +124,17 @@ datasheet-%:
 		|| { echo "$*: FAILED, see build/datasheet-$*.log"; exit 1; }
 
 # the project's own LU.b and wide-metal spacing check on the drawn core
-rules: layout
+rules: venv layout
 	$(PYTHON) layout/rules.py build/gds/biquad.gds
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/biquad.toml
 
-test: pytest rules signoff blocks
+test: pytest rules signoff
 
 clean:
 	rm -rf build

@@ -121,13 +121,16 @@ models and the d_cosim code model, Icarus Verilog, KLayout with its Python
 module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's
 sign-off command, which runs the kit's DRC, LVS and extraction on the drawn
 core. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. The
-Python packages are in requirements.txt.
+Python packages are in requirements.txt. `make venv` installs them into a
+virtual environment in .venv, because a system Python may refuse installs
+of its own (PEP 668), and every make target and .ci/run use that
+environment.
 
 Set up and calibrate the whole circuit at typical (prints the calibrated
 code and cutoff):
 
 ```
-python3 -m pip install -r requirements.txt
+make venv
 make layout
 make cal
 ```
