@@ -69,6 +69,7 @@ BLOCK_RUNS := $(foreach corner,tt slow fast,$(addsuffix -$(corner),$(addprefix b
 
 blocks: venv
 	@$(MAKE) --no-print-directory -j4 $(BLOCK_RUNS)
+	@$(PYTHON) benches/block_table.py build/blocks $(BLOCKS)
 
 block-%:
 	@signoff sim $(CONFIG) $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \

@@ -145,9 +145,9 @@ make test
 mismatch, model-fitting, flow-report and datasheet code and on the compiled
 model, draws the core and runs the project's own layout rules on it
 (`make rules`), then `signoff run signoff/namur_lowpass.toml` and
-`signoff run signoff/biquad.toml`, then the block benches at the three corners
-(`make blocks`), which print every saturation margin. Both sign-off runs end
-in `SIGNOFF PASS`. The project's own open items in signoff/pending (the
+`signoff run signoff/biquad.toml`. Both sign-off runs end in `SIGNOFF PASS`.
+The block benches, which print every saturation margin but judge no row,
+run outside CI (`make blocks`, section 1.2). The project's own open items in signoff/pending (the
 replica's tracking and offset case, the comparator's kickback and the
 saturation margins of the diodes and of the tail at one crossing) judge no
 row of the specification, and each has three recorded attempts. Other
@@ -161,7 +161,7 @@ targets are listed below.
 | `make flow` | the calibration logic through the stock OpenROAD flow (section 4) |
 | `make layout` | draws the biquad core into build/gds/biquad.gds and writes doc/biquad_layout.png |
 | `make rules` | LU.b and the wide-metal spacing rules measured on the drawn core by layout/rules.py |
-| `make blocks` | the block benches at tt, slow and fast, four at a time |
+| `make blocks` | the block benches at tt, slow and fast, four at a time, then the table of section 1.2, outside CI |
 | `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
 | `make model CORNER=slow` | the model bench at one corner (section 6) |
 | `make records` | every model record of section 6.4 at tt, slow and fast, outside CI (`make model-cutoff` for one) |
