@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # model.py : Verilog-A model parameters and its cutoff against transistors
 # ----------------------------------------------------------------------------
+import copy
 import math
 import subprocess
 
@@ -17,6 +18,8 @@ LAW_POINTS = 7
 LAW_SPAN = (0.8, 1.25)
 CORE_FREQUENCIES = [100e3, 300e3, 500e3]
 NOISE_BAND = (100.0, 1e6)
+LAW_TEMPS = (-40.0, 105.0)
+FROZEN_TEMP = 27.0
 LOAD_F = 2e-12
 OUTPUT_WIRE_F = 10e-15
 
@@ -258,6 +261,108 @@ def cell_parameters(corner, dac):
 
 
 # ----------------------------------------------------------------------------
+# Temperature laws: tail current and specific current
+# ----------------------------------------------------------------------------
+def law_temps(corner):
+    return sorted(set(LAW_TEMPS) | {corner.temp})
+
+
+def tail_temperature_deck(corner, temps):
+    lines = [header(corner, "tail current over temperature, typical code")]
+    lines += bias_block(corner, bench.TYPICAL_CODE) + cell_loads(corner)
+    lines += ["", ".control", "set numdgt=10"]
+    for index, temp in enumerate(temps):
+        lines += [f"option temp={temp:g}",
+                  "op",
+                  f"let itail_{index} = -i(vdd_gm1)",
+                  f"let vbn_{index} = v(vbn)",
+                  keep(f"itail_{index}"),
+                  keep(f"vbn_{index}")]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def cell_temperature_deck(corner, currents, temps):
+    """gm cell of cell_deck at each temperature and tail current."""
+    lines = [
+        header(corner, "gm cell over temperature"),
+        f"vdd vdd 0 dc {corner.vdd:g}",
+        f"vdf vdf 0 dc {corner.vdd:g}",
+        "vcell vcell vdd dc 0",
+        f"ib vdf vbn dc {currents[0]:g}",
+        "xsw vbn vdf tb 0 sg13_lv_nmos w=1u l=0.5u",
+        "xtla tb vbn tb_s 0 sg13_lv_nmos w=10u l=4u",
+        "xtlb tb_s vbn 0 0 sg13_lv_nmos w=10u l=4u",
+        f"vip sp 0 dc {corner.vcm:g} ac 0.5",
+        f"vin sn 0 dc {corner.vcm:g} ac 0.5 180",
+        "rp sp inp 1k noisy=0",
+        "rn sn inn 1k noisy=0",
+        "xdut inp inn out vbn vcell vcell 0 gm_cell",
+        f"vo out 0 dc {corner.vcm:g} ac 0",
+        "",
+        ".control",
+        "set numdgt=10",
+    ]
+    for step, temp in enumerate(temps):
+        lines.append(f"option temp={temp:g}")
+        for index, current in enumerate(currents):
+            tag = f"{step}_{index}"
+            lines += [
+                f"alter ib dc = {current:g}",
+                "op",
+                f"let itail_{tag} = -i(vcell)",
+                keep(f"itail_{tag}"),
+                "destroy all",
+                "ac lin 1 1k 1k",
+                f"let gm_{tag} = real(i(vo))",
+                keep(f"gm_{tag}"),
+                "destroy all",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def temperature_parameters(corner, dac, cell):
+    """Exponents of the tail law, fitted to the bias block at the law's
+    temperatures, and of the specific current, fitted to the gm cell with
+    the slope factor of the corner's temperature held."""
+    temps = law_temps(corner)
+    text = run_deck(corner, tail_temperature_deck(corner, temps), "model_tail_temperature")
+    values = model_fit.read_values(text, [f"{kind}_{k}" for k in range(len(temps))
+                                          for kind in ("itail", "vbn")])
+    low = [temp for k, temp in enumerate(temps) if values[f"vbn_{k}"] < 0.1]
+    if low:
+        raise bench.BenchError(f"bias found its zero-current state at {low[0]:g} C")
+    tails = [values[f"itail_{k}"] for k in range(len(temps))]
+    tail_law = model_fit.fit_temperature_exponent(temps, tails, corner.temp, resistor=True)
+
+    others = [temp for temp in temps if temp != corner.temp]
+    low, high = dac["currents"][(0, 1)], dac["currents"][(bench.CODES - 1, 1)]
+    currents = np.geomspace(LAW_SPAN[0] * low, LAW_SPAN[1] * high, LAW_POINTS)
+    text = run_deck(corner, cell_temperature_deck(corner, currents, others), "model_cell_temperature")
+    names = [f"{kind}_{step}_{k}" for step in range(len(others)) for k in range(LAW_POINTS)
+             for kind in ("itail", "gm")]
+    values = model_fit.read_values(text, names)
+    specs = {corner.temp: cell["spec_current"]}
+    spec_worst = 0.0
+    for step, temp in enumerate(others):
+        fit = model_fit.fit_spec_current([values[f"itail_{step}_{k}"] for k in range(LAW_POINTS)],
+                                         [values[f"gm_{step}_{k}"] for k in range(LAW_POINTS)],
+                                         cell["slope_factor"], temp)
+        specs[temp] = fit["spec_current"]
+        spec_worst = max(spec_worst, fit["worst_error"])
+    spec_law = model_fit.fit_temperature_exponent(temps, [specs[temp] for temp in temps], corner.temp)
+    return {
+        "current_exponent": tail_law["exponent"],
+        "tail_law_worst": tail_law["worst_error"],
+        "tails_over_temp": dict(zip(temps, tails)),
+        "spec_exponent": spec_law["exponent"],
+        "spec_law_worst": spec_law["worst_error"],
+        "spec_gm_worst": spec_worst,
+    }
+
+
+# ----------------------------------------------------------------------------
 # Core in place: node capacitances, mirror pole, follower
 # ----------------------------------------------------------------------------
 def core_deck(corner):
@@ -374,9 +479,10 @@ def model_cards(corner, parameters, capacitance_scale=1.0):
     return [
         f".model nl_bias namur_bias unit_current={p['unit_current']:.6e} "
         f"offset_units={p['offset_units']:.6f} half_units={p['half_units']:.6f} "
-        f"tmeas={corner.temp:g}",
+        f"tmeas={corner.temp:g} current_exponent={p['current_exponent']:.6f}",
         f".model nl_filter namur_lowpass slope_factor={p['slope_factor']:.6f} "
-        f"spec_current={p['spec_current']:.6e} intrinsic_gain={p['intrinsic_gain']:.4f} "
+        f"spec_current={p['spec_current']:.6e} tmeas={corner.temp:g} "
+        f"spec_exponent={p['spec_exponent']:.6f} intrinsic_gain={p['intrinsic_gain']:.4f} "
         f"balance={p['balance']:.6f} mirror_pole={p['mirror_pole']:.6e} "
         f"mirror_current={p['mirror_current']:.6e} mirror_exponent={p['mirror_exponent']:.6f} "
         f"c1={c['c1']:.6e} c2={c['c2']:.6e} cmx={c['cmx']:.6e} cinx={c['cinx']:.6e} "
@@ -402,11 +508,13 @@ def model_circuit(corner, code, source, half=1):
     return lines
 
 
-def model_deck(corner, osdi, parameters, codes, capacitance_scale=1.0, half=1):
+def model_deck(corner, osdi, parameters, codes, capacitance_scale=1.0, half=1, temp=None):
+    """Model AC at each code, at the corner's temperature unless temp is
+    given. The parameters stay those of the corner's temperature."""
     lines = [
         "* Verilog-A model at the trim codes",
         ".option method=gear reltol=1e-5",
-        f".temp {corner.temp:g}",
+        f".temp {corner.temp if temp is None else temp:g}",
         *model_cards(corner, parameters, capacitance_scale),
         *model_circuit(corner, codes[0], f"dc {corner.vcm:g} ac 1", half),
         "",
@@ -416,25 +524,61 @@ def model_deck(corner, osdi, parameters, codes, capacitance_scale=1.0, half=1):
     ]
     for code in codes:
         lines += alter_code(corner, code, half)
-        lines += ["ac dec 40 1k 10meg", f"wrdata model_ac_code{code:02d}.txt mag(v(out))", "destroy all"]
+        lines += ["ac dec 40 1k 10meg", f"wrdata {model_tag(code, temp)}.txt mag(v(out))", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def model_cutoff(corner, code):
-    table = measure.read_table(corner.folder / f"model_ac_code{code:02d}.txt", ["mag"])
+def model_tag(code, temp=None):
+    return "model_" + bench.ac_tag(code, temp)
+
+
+def model_cutoff(corner, code, temp=None):
+    table = measure.read_table(corner.folder / f"{model_tag(code, temp)}.txt", ["mag"])
     return measure.cutoff_hz(table["scale"], table["mag"])
 
 
-def compare(corner, osdi, parameters):
+def frozen_code(corner):
+    """Code nearest 500 kHz by AC at 27 C on the corner's process, in a
+    folder of its own so that its tables stay apart from the compared ones.
+    The calibration lands on this code or one beside it."""
+    calibration = copy.copy(corner)
+    calibration.folder = corner.folder / "frozen_code"
+    calibration.folder.mkdir(parents=True, exist_ok=True)
+    original = open(corner.header).read().splitlines()
+    if not any(line.startswith(".temp") for line in original):
+        raise bench.BenchError("corner header has no .temp line")
+    lines = [f".temp {FROZEN_TEMP:g}" if line.startswith(".temp") else line for line in original]
+    calibration.header = str(calibration.folder / "header.spice")
+    calibration.temp = FROZEN_TEMP
+    (calibration.folder / "header.spice").write_text("\n".join(lines) + "\n")
+    code, _ = bench.trim_search(calibration)
+    return code
+
+
+def compare(corner, osdi, parameters, frozen):
+    """Rows of (label, code, temperature, transistor Hz, model Hz, error %):
+    the compared codes at the corner's temperature and the frozen code at
+    the law's temperatures."""
     bench.run_ngspice(corner, bench.ac_deck(corner, COMPARED_CODES, "transistor AC at the compared codes"),
                       "model_transistors")
     bench.run_ngspice(corner, model_deck(corner, osdi, parameters, COMPARED_CODES), "model_ac")
+    points = [(code, None) for code in COMPARED_CODES]
+
+    bench.run_ngspice(corner, bench.ac_deck(corner, [frozen], "transistor AC at the frozen code",
+                                            temps=LAW_TEMPS), "model_transistors_frozen")
+    for temp in LAW_TEMPS:
+        bench.run_ngspice(corner, model_deck(corner, osdi, parameters, [frozen], temp=temp),
+                          f"model_ac_t{int(temp)}".replace("-", "m"))
+        points.append((frozen, temp))
+
     rows = []
-    for code in COMPARED_CODES:
-        transistor, _ = bench.cutoff_of(corner, code)
-        model = model_cutoff(corner, code)
-        rows.append((code, transistor, model, model_fit.cutoff_error_pct(model, transistor)))
+    for code, temp in points:
+        transistor, _ = bench.cutoff_of(corner, code, temp)
+        model = model_cutoff(corner, code, temp)
+        label = f"code{code:02d}" if temp is None else f"frozen_t{int(temp)}".replace("-", "m")
+        rows.append((label, code, corner.temp if temp is None else temp, transistor, model,
+                     model_fit.cutoff_error_pct(model, transistor)))
     return rows
 
 
@@ -456,10 +600,15 @@ def parameters_of(corner):
     p["mirror_pole"] = core["core_pole"]
     p["mirror_current"] = typical
     p["follower_rout"] = 1 / (2 * math.pi * core["follower_pole"] * (LOAD_F + OUTPUT_WIRE_F))
+    laws = temperature_parameters(corner, dac, cell)
+    p["current_exponent"] = laws["current_exponent"]
+    p["spec_exponent"] = laws["spec_exponent"]
     extra = {"dac_worst_units": dac["worst_units"], "law_worst": cell["worst_error"],
              "gm1_core": core["gm1_core"], "typical_tail": typical,
              "cell_pole_at_typical": cell["cell_pole_at_typical"],
-             "follower_pole": core["follower_pole"]}
+             "follower_pole": core["follower_pole"],
+             "tail_law_worst": laws["tail_law_worst"], "spec_law_worst": laws["spec_law_worst"],
+             "spec_gm_worst": laws["spec_gm_worst"], "tails_over_temp": laws["tails_over_temp"]}
     return p, extra
 
 
@@ -467,7 +616,8 @@ def run():
     corner = bench.Corner()
     osdi = compile_model(corner)
     parameters, extra = parameters_of(corner)
-    rows = compare(corner, osdi, parameters)
+    frozen = frozen_code(corner)
+    rows = compare(corner, osdi, parameters, frozen)
 
     gm_typical = model_fit.ekv_gm(extra["typical_tail"], parameters["slope_factor"],
                                   parameters["spec_current"], corner.temp)
@@ -496,11 +646,20 @@ def run():
     bench.figure("cell_flicker", parameters["cell_flicker"])
     bench.figure("follower_white_nv", math.sqrt(parameters["follower_white"]) * 1e9)
     bench.figure("follower_flicker", parameters["follower_flicker"])
-    for code, transistor, model, error in rows:
-        print(f"code {code:2d}: transistors {transistor / 1e3:.2f} kHz, model {model / 1e3:.2f} kHz, "
-              f"{error:.2f}%")
-        bench.figure(f"fc_code{code:02d}_khz", model / 1e3)
-    bench.figure("fc_err_pct", max(row[3] for row in rows))
+    bench.figure("current_exponent", parameters["current_exponent"])
+    bench.figure("tail_law_worst_pct", extra["tail_law_worst"] * 100)
+    for temp, tail in extra["tails_over_temp"].items():
+        bench.figure(f"tail_code14_t{int(temp)}_ua".replace("-", "m"), tail * 1e6)
+    bench.figure("spec_exponent", parameters["spec_exponent"])
+    bench.figure("spec_law_worst_pct", extra["spec_law_worst"] * 100)
+    bench.figure("spec_gm_worst_pct", extra["spec_gm_worst"] * 100)
+    bench.figure("frozen_code", frozen)
+    for label, code, temp, transistor, model, error in rows:
+        print(f"{label} (code {code}, {temp:g} C): transistors {transistor / 1e3:.2f} kHz, "
+              f"model {model / 1e3:.2f} kHz, {error:.2f}%")
+        bench.figure(f"fc_{label}_khz", model / 1e3)
+        bench.figure(f"fc_{label}_err_pct", error)
+    bench.figure("fc_err_pct", max(row[5] for row in rows))
 
 
 if __name__ == "__main__":

@@ -101,6 +101,26 @@ def fit_gm_law(currents, gms, temp_c):
     return {"slope_factor": slope, "spec_current": spec, "worst_error": worst}
 
 
+def fit_spec_current(currents, gms, slope_factor, temp_c):
+    """Specific current of the gm law with the slope factor held, fitted in
+    log space. Returns it and the worst relative error of the fit."""
+    currents = np.asarray(currents, dtype=float)
+    gms = np.asarray(gms, dtype=float)
+    if len(currents) != len(gms) or len(currents) < 2:
+        raise MeasureError("the specific current needs two points or more")
+    if (currents <= 0).any() or (gms <= 0).any():
+        raise MeasureError("currents and gm must be positive")
+
+    def residual(p):
+        return np.log(ekv_gm(currents, slope_factor, math.exp(p[0]), temp_c)) - np.log(gms)
+
+    result = least_squares(residual, [math.log(currents.max())], method="lm")
+    if not result.success:
+        raise MeasureError(f"specific current fit did not converge: {result.message}")
+    worst = float(np.max(np.abs(np.expm1(residual(result.x)))))
+    return {"spec_current": math.exp(result.x[0]), "worst_error": worst}
+
+
 def fit_power_law(x, y):
     """y = y_ref (x / x_ref)^exponent with x_ref the geometric mean of x.
     Returns x_ref, y_ref and exponent."""
@@ -133,6 +153,52 @@ def pole_from_lag(frequency, lag_rad):
         else:
             high = ratio
     return frequency / (0.5 * (low + high))
+
+
+# ----------------------------------------------------------------------------
+# Temperature laws
+# ----------------------------------------------------------------------------
+RPPD_TC1 = 170e-6
+RPPD_TC2 = 0.4e-6
+RPPD_TREF = 27.0
+
+
+def rppd_ratio(temp_c, tref=RPPD_TREF):
+    """rppd resistance at temp_c against its value at tref, as the model has it."""
+    delta = temp_c - tref
+    return 1 + RPPD_TC1 * delta + RPPD_TC2 * delta ** 2
+
+
+def tail_drift(temp_c, tmeas_c, exponent):
+    """Tail current at temp_c against tmeas_c: (T / T_meas)^exponent R(T_meas) / R(T)."""
+    kelvin = (np.asarray(temp_c, dtype=float) + 273.15) / (tmeas_c + 273.15)
+    return kelvin ** exponent * rppd_ratio(tmeas_c) / rppd_ratio(np.asarray(temp_c, dtype=float))
+
+
+def fit_temperature_exponent(temps_c, values, tmeas_c, resistor=False):
+    """Exponent a of value(T) = value(T_meas) (T / T_meas)^a, through the
+    point at T_meas, fitted in log space. With resistor set the value is
+    first multiplied by R(T) / R(T_meas), so that a is the exponent of the
+    tail law of tail_drift. Returns a and the worst relative error."""
+    temps_c = np.asarray(temps_c, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(temps_c) != len(values):
+        raise MeasureError("temperatures and values differ in length")
+    if (values <= 0).any():
+        raise MeasureError("a temperature law needs positive values")
+    at_meas = np.isclose(temps_c, tmeas_c)
+    if at_meas.sum() != 1:
+        raise MeasureError(f"need exactly one point at the measurement temperature {tmeas_c:g} C")
+    if not (~at_meas).any():
+        raise MeasureError("a temperature law needs a second temperature")
+    ratio = values / values[at_meas][0]
+    if resistor:
+        ratio = ratio * rppd_ratio(temps_c) / rppd_ratio(tmeas_c)
+    kelvin = np.log((temps_c + 273.15) / (tmeas_c + 273.15))
+    others = ~at_meas
+    exponent = float(np.sum(kelvin[others] * np.log(ratio[others])) / np.sum(kelvin[others] ** 2))
+    worst = float(np.max(np.abs(np.expm1(exponent * kelvin - np.log(ratio)))))
+    return {"exponent": exponent, "worst_error": worst}
 
 
 # ----------------------------------------------------------------------------

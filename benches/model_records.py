@@ -216,7 +216,8 @@ def trial_deck(corner, osdi, parameters, replica, code, capacitance_scale):
         f".temp {corner.temp:g}",
         *model.model_cards(corner, parameters, capacitance_scale),
         f".model nl_replica namur_replica slope_factor={p['slope_factor']:.6f} "
-        f"spec_current={p['spec_current']:.6e} intrinsic_gain={p['intrinsic_gain']:.4f} "
+        f"spec_current={p['spec_current']:.6e} tmeas={corner.temp:g} "
+        f"spec_exponent={p['spec_exponent']:.6f} intrinsic_gain={p['intrinsic_gain']:.4f} "
         f"balance={p['balance']:.6f} "
         f"capacitance={total - step_capacitance:.6e} threshold={vdd / 2:g}",
         ".model nl_comparator namur_comparator gain=1e6 offset=0",

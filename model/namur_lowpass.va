@@ -28,11 +28,12 @@ module namur_bias(trim4, trim3, trim2, trim1, trim0, half, tail, vdd, vss);
     parameter real unit_current = 0.1e-6 from (0:inf);
     parameter real offset_units = 12.0   from [0:inf);
     parameter real half_units   = 0.5    from [0:inf);
-    parameter real tc1          = 170e-6;
-    parameter real tc2          = 0.4e-6;
-    parameter real tref         = 27.0;
-    parameter real tmeas        = 27.0;
-    parameter real logic_width  = 0.02   from (0:inf);
+    parameter real tc1              = 170e-6;
+    parameter real tc2              = 0.4e-6;
+    parameter real tref             = 27.0;
+    parameter real tmeas            = 27.0;
+    parameter real current_exponent = 1.0;
+    parameter real logic_width      = 0.02   from (0:inf);
 
     real level, code, unit_count, drift, resistance_now, resistance_meas, current;
 
@@ -51,11 +52,14 @@ module namur_bias(trim4, trim3, trim2, trim1, trim0, half, tail, vdd, vss);
              +        bit_of(V(trim0, vss), level, logic_width);
         unit_count = offset_units + code + half_units * bit_of(V(half, vss), level, logic_width);
 
-        // beta multiplier, I = n U_T ln K / R
+        // beta multiplier, I = I_meas (T / T_meas)^current_exponent R(T_meas) / R(T)
+        // current_exponent is 1 in weak inversion (I = n U_T ln K / R) and is
+        // fitted to the bias block, whose M1 runs near gm/ID = 6.
         resistance_now  = 1.0 + tc1 * ($temperature - `P_CELSIUS0 - tref)
                         + tc2 * pow($temperature - `P_CELSIUS0 - tref, 2);
         resistance_meas = 1.0 + tc1 * (tmeas - tref) + tc2 * pow(tmeas - tref, 2);
-        drift = ($temperature / (tmeas + `P_CELSIUS0)) * resistance_meas / resistance_now;
+        drift = pow($temperature / (tmeas + `P_CELSIUS0), current_exponent)
+              * resistance_meas / resistance_now;
         current = unit_current * unit_count * drift;
 
         I(tail, vss) <+ V(tail, vss) - current / `TAIL_AMPERE;
@@ -75,6 +79,10 @@ module namur_lowpass(in, out, tail, vss);
     parameter real spec_current     = 1e-6    from (0:inf);
     parameter real intrinsic_gain   = 40.0    from (0:inf);
     parameter real balance          = 0.85;
+
+    // I_spec = spec_current (T / T_meas)^spec_exponent
+    parameter real tmeas            = 27.0;
+    parameter real spec_exponent    = 0.5;
 
     // mirror pole at a reference tail current
     parameter real mirror_pole      = 10e6    from (0:inf);
@@ -99,14 +107,15 @@ module namur_lowpass(in, out, tail, vss);
     parameter real follower_white   = 1e-16   from [0:inf);
     parameter real follower_flicker = 1e-12   from [0:inf);
 
-    real tail_current, gm, go, pole, drive1, drive2;
+    real tail_current, spec_now, gm, go, pole, drive1, drive2;
 
     analog begin
         tail_current = V(tail, vss) > 1e-6 ? V(tail, vss) * `TAIL_AMPERE : 1e-12;
+        spec_now = spec_current * pow($temperature / (tmeas + `P_CELSIUS0), spec_exponent);
 
         // moderate-inversion gm of the pair, EKV interpolation
         gm = tail_current / (2.0 * slope_factor * $vt)
-           * 2.0 / (1.0 + sqrt(1.0 + 4.0 * tail_current / spec_current));
+           * 2.0 / (1.0 + sqrt(1.0 + 4.0 * tail_current / spec_now));
         go = gm / intrinsic_gain;
         pole = `M_TWO_PI * mirror_pole * pow(tail_current / mirror_current, mirror_exponent);
 
@@ -159,18 +168,21 @@ module namur_replica(vp, vn, level, rst, integrate, out, tail, vss);
     parameter real spec_current   = 1e-6    from (0:inf);
     parameter real intrinsic_gain = 40.0    from (0:inf);
     parameter real balance        = 0.85;
+    parameter real tmeas          = 27.0;
+    parameter real spec_exponent  = 0.5;
     parameter real capacitance    = 12e-12  from (0:inf);
     parameter real switch_on      = 4e3     from (0:inf);
     parameter real hold_leak      = 1e-15   from [0:inf);
     parameter real threshold      = 0.6;
     parameter real logic_width    = 0.02    from (0:inf);
 
-    real tail_current, gm, drive, resetting, integrating;
+    real tail_current, spec_now, gm, drive, resetting, integrating;
 
     analog begin
         tail_current = V(tail, vss) > 1e-6 ? V(tail, vss) * `TAIL_AMPERE : 1e-12;
+        spec_now = spec_current * pow($temperature / (tmeas + `P_CELSIUS0), spec_exponent);
         gm = tail_current / (2.0 * slope_factor * $vt)
-           * 2.0 / (1.0 + sqrt(1.0 + 4.0 * tail_current / spec_current));
+           * 2.0 / (1.0 + sqrt(1.0 + 4.0 * tail_current / spec_now));
         resetting   = 0.5 * (1.0 + `CLIPPED_TANH((V(rst, vss) - threshold) / logic_width));
         integrating = 0.5 * (1.0 + `CLIPPED_TANH((V(integrate, vss) - threshold) / logic_width));
 

@@ -45,10 +45,10 @@ def number(text, name):
     return float(found[0])
 
 
-def bias_lines(code, half=1, vdd=1.2):
+def bias_lines(code, half=1, vdd=1.2, law=""):
     bits = [(code >> shift) & 1 for shift in (4, 3, 2, 1, 0)] + [half]
     lines = [f".model nl_bias namur_bias unit_current={UNIT:g} offset_units={OFFSET:g} "
-             f"half_units={HALF:g} tmeas=27",
+             f"half_units={HALF:g} tmeas=27 {law}",
              f"vdd vdd 0 dc {vdd:g}",
              "nbias t4 t3 t2 t1 t0 th tail vdd 0 nl_bias"]
     lines += [f"v{name} {name} 0 dc {bit * vdd:g}"
@@ -73,16 +73,33 @@ def test_tail_current_follows_rppd_and_temperature(osdi):
     assert number(text, "v(tail)") * 1e-6 == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("temp", [-40, 105])
+def test_tail_current_follows_the_fitted_law(osdi, temp):
+    law = "tmeas=27 current_exponent=1.48"
+    text = simulate(osdi, [f".temp {temp}", *bias_lines(14, law=law)], ["op", "print v(tail)"])
+    expected = UNIT * (OFFSET + 14 + HALF) * float(model_fit.tail_drift(temp, 27.0, 1.48))
+    assert number(text, "v(tail)") * 1e-6 == pytest.approx(expected, rel=1e-6)
+
+
+def test_tail_law_is_one_at_the_measurement_temperature(osdi):
+    law = "current_exponent=1.48"
+    text = simulate(osdi, [".temp 27", *bias_lines(14, law=law)], ["op", "print v(tail)"])
+    assert number(text, "v(tail)") * 1e-6 == pytest.approx(UNIT * (OFFSET + 14 + HALF), rel=1e-6)
+
+
 # ----------------------------------------------------------------------------
 # Filter
 # ----------------------------------------------------------------------------
-def test_ideal_cells_give_the_butterworth_cutoff(osdi):
+@pytest.mark.parametrize("temp", [27, -40, 105])
+def test_ideal_cells_give_the_butterworth_cutoff(osdi, temp):
     c2 = 3e-12
     c1 = 2 * c2
-    tail = UNIT * (OFFSET + 14 + HALF)
-    gm = float(model_fit.ekv_gm(tail, SLOPE, SPEC, 27))
-    body = bias_lines(14) + [
+    tail = UNIT * (OFFSET + 14 + HALF) * float(model_fit.tail_drift(temp, 27.0, 1.48))
+    spec = SPEC * ((temp + 273.15) / 300.15) ** 0.19
+    gm = float(model_fit.ekv_gm(tail, SLOPE, spec, temp))
+    body = [f".temp {temp}"] + bias_lines(14, law="current_exponent=1.48") + [
         f".model nl_filter namur_lowpass slope_factor={SLOPE:g} spec_current={SPEC:g} "
+        f"tmeas=27 spec_exponent=0.19 "
         f"intrinsic_gain=1e9 balance=0.7 mirror_pole=1e15 mirror_current={tail:g} "
         f"c1={c1:g} c2={c2:g} cmx=0 cinx=0 follower_gain=1 follower_shift=0 follower_rout=1",
         "nfilter in out tail 0 nl_filter",
@@ -97,11 +114,13 @@ def test_ideal_cells_give_the_butterworth_cutoff(osdi):
 # ----------------------------------------------------------------------------
 # Replica and comparator
 # ----------------------------------------------------------------------------
-def replica_slope(osdi, drive):
-    """Rate of rise of the replica output while integrating drive volts."""
-    tail = UNIT * (OFFSET + 14 + HALF)
-    body = bias_lines(14) + [
+def replica_slope(osdi, drive, temp=27, spec_exponent=0.5):
+    """Rate of rise of the replica output while integrating drive volts.
+    The bias runs a tail law of exponent 0, so only rppd moves its current."""
+    tail = UNIT * (OFFSET + 14 + HALF) * float(model_fit.tail_drift(temp, 27.0, 0.0))
+    body = [f".temp {temp}"] + bias_lines(14, law="current_exponent=0") + [
         f".model nl_replica namur_replica slope_factor={SLOPE:g} spec_current={SPEC:g} "
+        f"tmeas=27 spec_exponent={spec_exponent:g} "
         "intrinsic_gain=1e9 balance=0.7 capacitance=10p threshold=0.6",
         f"vp vp 0 dc {0.7 + drive / 2:g}",
         f"vn vn 0 dc {0.7 - drive / 2:g}",
@@ -118,6 +137,14 @@ def replica_slope(osdi, drive):
 def test_replica_integrates_gm_into_its_capacitor(osdi):
     slope, tail = replica_slope(osdi, 1e-3)
     gm = float(model_fit.ekv_gm(tail, SLOPE, SPEC, 27))
+    assert slope == pytest.approx(gm * 1e-3 / 10e-12, rel=1e-3)
+
+
+@pytest.mark.parametrize("temp", [-40, 105])
+def test_replica_gm_scales_its_specific_current(osdi, temp):
+    slope, tail = replica_slope(osdi, 1e-3, temp=temp, spec_exponent=0.2)
+    spec = SPEC * ((temp + 273.15) / 300.15) ** 0.2
+    gm = float(model_fit.ekv_gm(tail, SLOPE, spec, temp))
     assert slope == pytest.approx(gm * 1e-3 / 10e-12, rel=1e-3)
 
 

@@ -114,6 +114,69 @@ def test_power_law_exponent_and_reference():
     assert fit["y_ref"] == pytest.approx(3.0 * fit["x_ref"] ** 0.6)
 
 
+def test_spec_current_fit_holds_the_slope_factor():
+    currents = np.geomspace(0.9e-6, 5e-6, 7)
+    gms = model_fit.ekv_gm(currents, 1.38, 0.61e-6, 105)
+    fit = model_fit.fit_spec_current(currents, gms, 1.38, 105)
+    assert fit["spec_current"] == pytest.approx(0.61e-6, rel=1e-4)
+    assert fit["worst_error"] < 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Temperature laws
+# ----------------------------------------------------------------------------
+def test_rppd_ratio_is_one_at_its_reference():
+    assert model_fit.rppd_ratio(27) == pytest.approx(1.0)
+    assert model_fit.rppd_ratio(105) == pytest.approx(1 + 170e-6 * 78 + 0.4e-6 * 78 ** 2)
+
+
+def test_weak_inversion_tail_gives_exponent_one():
+    temps = [-40.0, 27.0, 105.0]
+    tails = 2.2e-6 * model_fit.tail_drift(temps, 27.0, 1.0)
+    fit = model_fit.fit_temperature_exponent(temps, tails, 27.0, resistor=True)
+    assert fit["exponent"] == pytest.approx(1.0, abs=1e-9)
+    assert fit["worst_error"] < 1e-9
+
+
+@pytest.mark.parametrize("tmeas", [-40.0, 27.0, 105.0])
+def test_tail_exponent_recovered_at_any_measurement_temperature(tmeas):
+    temps = sorted({-40.0, 105.0, tmeas})
+    tails = 1.3e-6 * model_fit.tail_drift(temps, tmeas, 1.48)
+    fit = model_fit.fit_temperature_exponent(temps, tails, tmeas, resistor=True)
+    assert fit["exponent"] == pytest.approx(1.48, abs=1e-9)
+
+
+def test_a_pure_inverse_resistor_tail_gives_exponent_zero():
+    temps = np.array([-40.0, 27.0, 105.0])
+    tails = 2.2e-6 / model_fit.rppd_ratio(temps)
+    fit = model_fit.fit_temperature_exponent(temps, tails, 27.0, resistor=True)
+    assert fit["exponent"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_curved_law_reports_its_residual():
+    temps = np.array([-40.0, 27.0, 105.0])
+    kelvin = (temps + 273.15) / 300.15
+    values = np.array([kelvin[0] ** 1.3, 1.0, kelvin[2] ** 1.6])
+    fit = model_fit.fit_temperature_exponent(temps, values, 27.0)
+    assert 1.3 < fit["exponent"] < 1.6
+    assert fit["worst_error"] > 0.005
+
+
+def test_temperature_law_needs_its_measurement_point():
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_temperature_exponent([-40.0, 105.0], [1.0, 2.0], 27.0)
+
+
+def test_temperature_law_needs_a_second_temperature():
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_temperature_exponent([27.0], [1.0], 27.0)
+
+
+def test_temperature_law_refuses_a_dead_tail():
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_temperature_exponent([-40.0, 27.0, 105.0], [0.0, 1.0, 2.0], 27.0)
+
+
 # ----------------------------------------------------------------------------
 # Mirror pole
 # ----------------------------------------------------------------------------
