@@ -67,10 +67,15 @@ XM4_3  m4_2  vf  vss   vss sg13_lv_nmos w=0.3u  l=10u
 * ----------------------------------------------------------------------------
 * Start-up
 * ----------------------------------------------------------------------------
-* x rides up with vdd through CS and M6 pulls vp down until the core conducts
-* into vsr. Once the core runs, x sits at vss and the branch draws no current.
-XCS  vdd x   cap_cmim w=10u l=10u                      $ 150 fF kick
-XM5  x   vsr vss vss sg13_lv_nmos w=1u    l=1u         $ clears x
+* x rides up with vdd through CS and M6 pulls vp down until M1's gate g is
+* up. Once the core runs, x sits at vss and the branch draws no current.
+* M5 senses g rather than vsr, because vsr waits for CF to charge and held
+* M6 on at slow until the core ran at twice its current (g 210 mV over at
+* release, 28.8 us to settle). M5 on g alone let go too early at ff, 105 C,
+* where the core creeps up on its own, so CS is large enough to hold x up
+* against M5 there while the core is still low.
+XCS  vdd x   cap_cmim w=40u l=40u                      $ 2.4 pF kick, holds x up at ff, 105 C
+XM5  x   g   vss vss sg13_lv_nmos w=2u    l=10u        $ clears x once g nears VGS1
 XM6  vp  x   vss vss sg13_lv_nmos w=0.15u l=10u        $ pull-down, low leakage
 
 * ----------------------------------------------------------------------------

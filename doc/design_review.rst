@@ -203,3 +203,29 @@ marked pending name a part that is not built yet; signoff/pending lists them.
        in triode and was taken out (doc/failures.rst). fc_frozen at slow is
        1.83%, inside the 6% aimed at.
      - ``frozen`` at every corner.
+   * - R19
+     - The model scaled the tail current as T / R(T) and held I_spec, so
+       with the tt parameters its cutoff at code 14 ran +10.5% at -40 C and
+       -9.6% at 105 C off the transistors'. model_fc compared only at the
+       corner's own temperature, where the drift term is one.
+     - breaks the model's claim to cover resistor drift
+     - The tail law I (T / T_meas)^a R(T_meas) / R(T) is fitted to the bias
+       block at -40 and 105 C (a = 1.48 at tt), and I_spec scales as T^b
+       fitted to the gm cell (b = 0.19 at tt). model_fc takes the worst of
+       codes 0, 14 and 31 and of the code nearest 500 kHz at 27 C run at
+       -40 and 105 C with the parameters of the corner's temperature:
+       1.56%, 1.23% and 1.21% at tt, slow and fast.
+     - ``model`` at every corner (row model_fc), which prints the
+       exponents and each point; tests/test_model.py and
+       tests/test_model_fit.py for the law.
+   * - R22
+     - M5 sensed vsr, which waits for CF to charge, so M6 held the core at
+       twice its current until release. bias_startup read 28.8 us at slow
+       and 27.4 us at ss, 1.08 V, 105 C against 30 us.
+     - erodes margin
+     - M5 senses g (2/10 um) and CS is 2.4 pF, large enough to hold x up at
+       ff, 105 C while the core is still low. bias_startup reads 18.7,
+       22.3 and 16.2 us at tt, slow and fast and at most 19.3 us at the six
+       crossings, inside the 22.5 us aimed at.
+     - ``startup`` at every corner (row bias_startup) and at the crossings
+       (``make crossings``).

@@ -109,6 +109,40 @@ R1 area brings it to 24 uVrms.
 The precharge switch across RF is released by a bleed gated from vbs itself,
 and was widened to hold at ss, -40 C.
 
+**The start-up released late at slow.** M5 sensed vsr, which rises only once
+the 25 pF CF has charged, so M6 kept pulling vp until the core ran at twice
+its current. At slow g stood 210 mV over its final value at release, and the
+line settled in 28.8 us against the 30 us limit (27.4 us at ss, 1.08 V,
+105 C). The aim was 22.5 us at every corner and crossing. The attempts were
+run with the startup deck on copies of the bias cell, outside signoff, at
+tt, slow, ss, 1.08 V, 105 C and ff, 1.08 V, 105 C.
+
+1. M5 on g, 1/1 um: 9.8 us at tt and 21.6 us at slow, but 30.5 and 33.4 us
+   at the two hot points, where M5 cleared x before the core had risen.
+2. M5 on g, 0.15/10 um: 22.8 us at slow, 31.3 us at ff, 1.08 V, 105 C.
+   There the core creeps up on its own, g opens M5 from 4 us on and x never
+   rises.
+3. M5 on vsr with M6 at 0.5/2 um: 24.3 us at slow and 14.5 us at ff,
+   1.08 V, 105 C, but M6's leakage with x at vss moved the final line
+   current by 2% there (3.86 against 3.78 uA), because the core multiplies a
+   current injected at vp about ninefold.
+4. M6 as two 0.3/1 um devices in series: 24.8 us at slow, and still 0.4%
+   of line current at fast.
+5. A diode on x to make M6 a mirror of CS's current: no start at slow
+   within 300 us.
+6. M5 on g, 0.3/10 um, with CS at 0.6 pF: 23.0 us at slow, 18.8 us at ff,
+   1.08 V, 105 C.
+
+The kept design senses g through a 2/10 um M5 and holds x up with a 2.4 pF
+CS. The line settles in 18.7, 22.3 and 16.2 us at tt, slow and fast and in
+12.4 to 19.3 us at the six crossings, with the same final currents as
+before (``signoff sim signoff/namur_lowpass.toml startup`` and ``signoff sim
+benches/crossings.toml startup`` at each corner). M5's gate adds 20 um2 to
+g, so the bias loop's phase margin fell by 2.2 to 2.5 degrees (73.2, 76.4
+and 74.1 degrees at tt, slow and fast) and from 65.2 to 62.7 degrees at ff,
+1.32 V, -40 C (``bias_loop``). A 1/5 um M5 with a fifth of the gate area
+settled in 22.5 us at slow, on the aim, so the 2/10 um device was kept.
+
 **The tail current needed was 2.2 uA, not 1.0 uA.** The gm cell's mirror
 pole needs that current (section 1.3). R1 was shortened from 160 to 74 um,
 which gives 2.17 uA at code 14 with the half cell on (``bias_dc`` at tt), and
@@ -514,6 +548,23 @@ now carries it as Cinx, and the worst of the three codes is 0.36% at tt.
 no temperature line, so ngspice ran it at 27 C while its parameters came
 from -40 and 105 C, and the rppd drift and U_T moved the model away from
 its own block runs. The deck now runs at the corner's temperature.
+
+**The model's cutoff drifted 10% over temperature.** The bias module scaled
+its current as T / R(T), the weak-inversion law, while the core runs M1 near
+gm/ID = 6, and I_spec stayed fixed. model_fc never saw it, because every
+compared point sat at the corner's own temperature, where the drift term is
+exactly one. With the tt parameters at -40 and 105 C the model gave 550.5
+and 447.4 kHz at code 14 against the transistors' 498.3 and 494.8 kHz. The
+tail current was then read from the bias block at -40, 27 and 105 C. It
+rises from 1.61 to 2.24 to 3.23 uA at tt, faster than T / R. The module now
+takes I (T / T_meas)^a R(T_meas) / R(T) with a fitted (1.48 at tt, 1.51 at
+slow, 1.49 at fast), and I_spec scales as T^b with b fitted to the gm cell
+at the other temperatures with n held (0.19, 0.15 and 0.18). model_fc also
+compares the code nearest 500 kHz at 27 C at -40 and 105 C, with the
+parameters of the corner's temperature. The worst point is 1.56% at tt
+(105 C), 1.23% at slow (code 31) and 1.21% at fast (code 14), ``signoff sim
+signoff/namur_lowpass.toml model --corner CORNER``. One power law through
+three points leaves 3.9% of tail current at one end at tt.
 
 **ngspice returned one point for ``ac lin 2``.** The gm cell's phase lag read
 from a second point failed with an index error. The benches ask for three
