@@ -109,8 +109,8 @@ Supply current, calibration idle     6.80     10.0     15.7     uA      extracte
 Supply current during calibration    9.9      12.3     17.9     uA      extracted   A, I
 Reset release to done                         116.5             us      extracted   A
 Supply ramp start to done                     128.5             us      extracted   A
-Bias start-up to within 2%           12.1     24.9     28.8     us      schematic   J
-Bias loop phase margin               65.2     75.7     78.9     deg     schematic   K, C
+Bias start-up to within 2%           12.4     18.7     22.3     us      schematic   J, M
+Bias loop phase margin               62.7     73.2     84.5     deg     schematic   K, M
 ===================================  =======  =======  =======  ======  ==========  ====
 
 Typical values are at tt, 1.2 V, 27 C. The mismatch figures are the mean and
@@ -143,10 +143,14 @@ G    the same run as A, bench noise, tt, slow and fast
 H    the same run as A, bench thd, tt, slow and fast
 I    ``make datasheet``, from the table of the whole bench, mean supply current
      from the reset's release to done
-J    the same run as A, bench startup, tt, slow and fast
-K    the same run as A, bench bias_loop, tt, slow and fast
+J    ``signoff sim signoff/namur_lowpass.toml startup --corner CORNER``, tt,
+     slow and fast
+K    ``signoff sim signoff/namur_lowpass.toml bias_loop --corner CORNER``, tt,
+     slow and fast
 L    ``make model-calibration``, tt, the SAR on the model's replica and
      comparator with every capacitance scaled, doc/records
+M    ``signoff sim benches/crossings.toml BENCH --corner CORNER``, benches
+     startup and bias_loop (``--schematic``) at the six crossings
 ===  ===========================================================================
 
 5. Calibration sequence
@@ -201,7 +205,7 @@ large side for blocks dominated by capacitors.
 Block       Area (um2)   Source
 ==========  ===========  ============================================
 biquad      23 873       drawn, layout/biquad.py (``make layout``)
-bias        81 677       estimate; the 25 pF vbs filter dominates
+bias        87 617       estimate; the 25 pF vbs filter dominates
 replica     69 462       estimate; CA, CB and CI dominate
 comparator  1 085        estimate
 follower    329          estimate
@@ -209,7 +213,7 @@ follower    329          estimate
 
 The estimates are printed by ``python3 doc/datasheet.py`` (``make
 datasheet``). The routed calibration logic takes 121 x 121 um with its power
-ring (section 10). The total is about 0.19 mm2, with 0.024 mm2 drawn.
+ring (section 10). The total is about 0.20 mm2, with 0.024 mm2 drawn.
 
 8. Untrimmed cutoff spread
 ==========================
@@ -294,13 +298,14 @@ The figures are from ``signoff sim signoff/namur_lowpass.toml sar_flow``.
 =====================
 
 model/namur_lowpass.va is a Verilog-A model of the filter for system
-simulation, compiled by OpenVAF. It holds the trim DAC and the bias's rppd
-drift, the biquad with tanh transconductors, the mirror pole-zero pair and
+simulation, compiled by OpenVAF. It holds the trim DAC and the tail
+current's temperature law, the biquad with tanh transconductors, the mirror pole-zero pair and
 its node capacitances, the follower, and white and flicker noise, with
 stand-ins for the replica and the comparator. It is continuous-time only.
 Its parameters are set at each corner from block simulations (``make model
 CORNER=tt``). The table below compares its cutoff with the transistors at
-three codes, with the extracted core.
+three codes, with the extracted core, and at the code nearest 500 kHz at
+27 C run at -40 and 105 C with the parameters of the corner's temperature.
 
 =====  ======================  ======================  ======================
 Code   tt, transistors/model   slow                    fast
@@ -310,7 +315,10 @@ Code   tt, transistors/model   slow                    fast
 31     662.7 / 665.1 kHz       537.2 / 543.8 kHz       824.7 / 821.9 kHz
 =====  ======================  ======================  ======================
 
-The worst difference is 0.36% at tt, 1.23% at slow and 1.21% at fast
+The frozen code (14, 26 and 6) gives 498.3 / 500.3 and 494.8 / 487.1 kHz at
+-40 and 105 C at tt, 499.5 / 505.4 and 490.8 / 485.2 kHz at slow, and
+508.5 / 512.5 and 512.3 / 506.1 kHz at fast. The worst difference over
+every point is 1.56% at tt, 1.23% at slow and 1.21% at fast
 (``signoff sim signoff/namur_lowpass.toml model --corner CORNER``). The
 model's output noise lies within 8% of the transistors' at the three
 corners. Its distortion is the cells' tanh alone (-92.5 dBc for 50 mV at

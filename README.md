@@ -60,9 +60,9 @@ its four points (-40 and 105 C at 1.08 and 1.32 V) at each corner.
 | lowpass (dB) | 17 to 21 | 20.19 | 20.14 | 20.49 | met, extracted core, `whole` |
 | peaking (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted core, `ac` (Q 0.708, 0.703, 0.712) |
 | core_peaking, drawn core alone (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted, `core` in signoff/biquad.toml (Q 0.709, 0.702, 0.715) |
-| bias_startup (us) | at most 30 | 24.9 | 28.8 | 12.1 | met, schematic, `startup` |
-| bias_loop_pm (degrees) | at least 60 | 75.7 | 78.9 | 76.3 | met, schematic, `bias_loop` |
-| model_fc, model against transistors, worst of codes 0, 14, 31 (%) | at most 3 | 0.36 | 1.23 | 1.21 | met, model against extracted core, `model` (section 6) |
+| bias_startup (us) | at most 30 | 18.7 | 22.3 | 16.2 | met, schematic, `startup` |
+| bias_loop_pm (degrees) | at least 60 | 73.2 | 76.4 | 74.1 | met, schematic, `bias_loop` |
+| model_fc, model against transistors, worst of codes 0, 14, 31 and of the 27 C code at -40 and 105 C (%) | at most 3 | 1.56 | 1.23 | 1.21 | met, model against extracted core, `model` (section 6) |
 | sar_bench (failures) | 0 | 0 | | | met, RTL in Icarus and in d_cosim against the model, `sar_tb` |
 | sar_setup, worst setup slack (ns) | at least 0 | 598.837 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
 | sar_hold, worst hold slack (ns) | at least 0 | 0.172 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
@@ -111,7 +111,8 @@ The last run gave the following figures.
 
 The block benches at the same corners print every margin. At ss, 1.08 V,
 105 C the gm cells' tail (M5A) reads VDS - VDSAT 0.11 V short of 4 U_T in the
-biquad bench, and bias_startup reads 27.4 us (limit 30 us). make prints
+biquad bench. bias_startup reads 12.4 to 19.3 us at the six crossings
+(`signoff sim benches/crossings.toml startup --corner CORNER`). make prints
 FAILED for a corner where a row misses, here the idle current.
 
 ## 2. Running
@@ -345,7 +346,7 @@ The file holds four modules with the following ports.
 
 | module | ports | function |
 |---|---|---|
-| namur_bias | trim4 trim3 trim2 trim1 trim0 half tail vdd vss | tail current I_u (N0 + code + h half), scaled by (T/T0) R(T0)/R(T) for the beta multiplier's rppd |
+| namur_bias | trim4 trim3 trim2 trim1 trim0 half tail vdd vss | tail current I_u (N0 + code + h half), scaled by (T/T0)^a R(T0)/R(T), the bias core's fitted law |
 | namur_lowpass | in out tail vss | biquad core with C1, C2, Cmx and Cinx, two tanh cells with the mirror pole-zero pair, and the follower |
 | namur_replica | vp vn level rst integrate out tail vss | replica cell integrating its input into its capacitor while integrate is high, reset to level while rst is high |
 | namur_comparator | inp inn out vdd vss | tanh stage of gain 1e4 (parameter) with an input offset and a 50 MHz pole, out between vss and vdd |
@@ -360,8 +361,13 @@ output at its mirror diode's level). The follower is a gain with a level
 shift behind an output resistance that gives its measured pole into 2 pF.
 Each cell adds white output noise in proportion to gm and flicker noise in
 proportion to gm squared, and the follower adds white and flicker noise at
-its output. The rppd drift uses the kit's tc1 = 170 ppm/K and
-tc2 = 0.4 ppm/K2 about 27 C.
+its output.
+
+The tail current follows I(T) = I(T0) (T/T0)^a R(T0)/R(T), where T0 is the
+temperature the parameters were fitted at and R is rppd with the kit's
+tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2 about 27 C. a is 1 for a beta
+multiplier in weak inversion and is fitted to the bias block, whose M1 runs
+near gm/ID = 6. I_spec scales as (T/T0)^b, and n is held.
 
 ### 6.2 Parameters
 
@@ -377,6 +383,8 @@ gives it. The table lists the sources.
 | C1, C2, Cmx, Cinx | extracted core with the follower and the bias at code 14, with in, m and x held at their levels through 1 ohm and driven one at a time; capacitances from the admittance matrix at 500 kHz |
 | follower gain, pole, shift | the same run, out against x |
 | noise | .noise of the gm cell's output current at code 14 and of the follower's output with x held, fitted as white plus 1/f |
+| a | tail current of the bias cell at code 14 at -40 and 105 C and at the corner's temperature, with the loads of the I_u run, fitted in log space through the corner's point |
+| b | the gm cell of the n and I_spec run at the other two temperatures, I_spec fitted there with n held, then a power law through the corner's point |
 
 The following table lists the parameters of the last runs
 (`signoff sim signoff/namur_lowpass.toml model --corner CORNER`).
@@ -393,6 +401,9 @@ The following table lists the parameters of the last runs
 | C1, C2 (pF) | 6.090, 2.895 | 6.672, 3.157 | 5.507, 2.634 |
 | Cmx, Cinx (fF) | 72.1, 32.3 | 70.1, 29.3 | 75.0, 35.8 |
 | follower gain, pole (MHz) | 0.883, 7.23 | 0.886, 7.50 | 0.880, 8.27 |
+| a (tail law), worst fit error | 1.479, 3.9% | 1.508, none (two points) | 1.487, none (two points) |
+| tail at code 14, -40 / 105 C (uA) | 1.614 / 3.230 | 1.323 / 2.674 | 1.980 / 3.965 |
+| b (I_spec law) | 0.192 | 0.152 | 0.183 |
 
 h is fitted with N0 and I_u, with code 14 with the half cell off as its one
 point, so it takes up the DAC's bow at code 14 (about 0.08 units). The half
@@ -407,19 +418,28 @@ model's cutoff ran 1.1 to 1.5% high at tt without it.
 
 The bench then runs AC of the whole circuit (bias, replica, comparator and
 follower on their schematics, the extracted core) and of the model, both at
-codes 0, 14 and 31 with the half cell on, and prints the -3 dB cutoff
-difference of the worst code as model.fc_err_pct. The table gives the
-cutoffs of the last runs.
+codes 0, 14 and 31 with the half cell on at the corner's temperature, and
+at the frozen code at -40 and 105 C. The frozen code is the code whose AC
+cutoff lies nearest 500 kHz at 27 C on the corner's process, which the
+calibration lands on or beside. The model keeps the parameters of the
+corner's temperature at -40 and 105 C. The bench prints the worst -3 dB
+cutoff difference as model.fc_err_pct. The table gives the cutoffs of the
+last runs.
 
 | code | tt, transistors / model (kHz) | slow | fast |
 |---|---|---|---|
 | 0 | 312.5 / 312.9 | 245.4 / 248.0 | 407.2 / 404.4 |
 | 14 | 496.5 / 495.5 | 398.0 / 401.6 | 629.0 / 621.4 |
 | 31 | 662.7 / 665.1 | 537.2 / 543.8 | 824.7 / 821.9 |
-| fc_err_pct | 0.36 | 1.23 | 1.21 |
+| frozen code | 14 | 26 | 6 |
+| frozen code at -40 C | 498.3 / 500.3 | 499.5 / 505.4 | 508.5 / 512.5 |
+| frozen code at 105 C | 494.8 / 487.1 | 490.8 / 485.2 | 512.3 / 506.1 |
+| fc_err_pct | 1.56 | 1.23 | 1.21 |
 
-Each corner takes about 25 s. The model's output noise from 100 Hz to 1 MHz
-at the code nearest 500 kHz (96.8, 76.7 and 123.3 uVrms at tt, slow and
+Each corner takes about 25 s. With the tail following T / R(T) and I_spec
+held, the tt parameters put the model's cutoff at code 14 10.5% above the
+transistors' at -40 C and 9.6% below at 105 C (doc/failures.rst). The
+model's output noise from 100 Hz to 1 MHz at the code nearest 500 kHz (96.8, 76.7 and 123.3 uVrms at tt, slow and
 fast, `make model-noise`) lies within 8% of the `noise` bench on the
 transistors (95.8, 81.1 and 114.5 uVrms), although no noise figure was
 fitted to that bench.
