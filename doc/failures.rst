@@ -142,6 +142,11 @@ g, so the bias loop's phase margin fell by 2.2 to 2.5 degrees (73.2, 76.4
 and 74.1 degrees at tt, slow and fast) and from 65.2 to 62.7 degrees at ff,
 1.32 V, -40 C (``bias_loop``). A 1/5 um M5 with a fifth of the gate area
 settled in 22.5 us at slow, on the aim, so the 2/10 um device was kept.
+With a 1 ms supply ramp (the startup deck with its ramp and windows
+stretched, run outside signoff) the line current lies within 2% of its final
+value before the ramp ends at tt, slow, fast and at five crossings, and
+ends at the same current as with the 10 us ramp. ff, 1.32 V, 105 C, wcs was
+not run with the long ramp.
 
 **The tail current needed was 2.2 uA, not 1.0 uA.** The gm cell's mirror
 pole needs that current (section 1.3). R1 was shortened from 160 to 74 um,
