@@ -23,8 +23,8 @@ XM0 tail clk mid vss sg13_lv_nmos w=0.3u l=4u        $ about 1 uA, pair in weak 
 XM12 mid clk vss vss sg13_lv_nmos w=0.3u l=4u       $ stacked against leakage
 
 * input pair
-XM1 dn inp tail vss sg13_lv_nmos w=48u l=2u ng=6     $ 96 um2, 0.56 mV sigma, 8 um fingers
-XM2 dp inn tail vss sg13_lv_nmos w=48u l=2u ng=6
+XM1 dn inp tail vss sg13_lv_nmos w=48u l=2u ng=12    $ 96 um2, 0.56 mV sigma, 4 um fingers
+XM2 dp inn tail vss sg13_lv_nmos w=48u l=2u ng=12
 
 * cross-coupled pair
 XM3 sn sp dn  vss sg13_lv_nmos w=8u l=4u             $ 32 um2, divided by the pre-gain
@@ -50,12 +50,5 @@ XB2 sp reset vdd vss comparator_inv
 * set-reset latch, holds through precharge
 XL1 reset outn outp vdd vss comparator_nor
 XL2 set   outp outn vdd vss comparator_nor
-
-* wire loads
-XW1 sn   vss cparasitic c=2f
-XW2 sp   vss cparasitic c=2f
-XW3 dn   vss cparasitic c=2f
-XW4 dp   vss cparasitic c=2f
-XW5 tail vss cparasitic c=2f
 
 .ends comparator
