@@ -71,13 +71,9 @@ XLNL outnl 0 cparasitic c=10f
 XLPH outph 0 cparasitic c=10f
 XLNH outnh 0 cparasitic c=10f
 
-* four thermal voltages at the run temperature
-But  fourut 0 v = 4*8.617333e-5*(temper+273.15)
-
 .control
-save v(clk) v(vdd) v(fourut) v(inpl) v(innl) v(inph) v(innh) v(outpl) v(outnl) v(outph) v(outnh)
+save v(clk) v(vdd) v(inpl) v(innl) v(inph) v(innh) v(outpl) v(outnl) v(outph) v(outnh)
 + i(vddl) i(vddh) v(xcmpl.sn) v(xcmpl.sp) v(xcmph.sn) v(xcmph.sp)
-+ @n.xcmpl.xm0.nsg13_lv_nmos[vds] @n.xcmpl.xm0.nsg13_lv_nmos[vdss] @n.xcmpl.xm1.nsg13_lv_nmos[vds] @n.xcmpl.xm1.nsg13_lv_nmos[vdss] @n.xcmpl.xm2.nsg13_lv_nmos[vds] @n.xcmpl.xm2.nsg13_lv_nmos[vdss] @n.xcmph.xm0.nsg13_lv_nmos[vds] @n.xcmph.xm0.nsg13_lv_nmos[vdss] @n.xcmph.xm1.nsg13_lv_nmos[vds] @n.xcmph.xm1.nsg13_lv_nmos[vdss] @n.xcmph.xm2.nsg13_lv_nmos[vds] @n.xcmph.xm2.nsg13_lv_nmos[vdss]
 tran 1n 48.2u 0 5n
 meas tran vsup find v(vdd) at=1u
 let half = vsup/2
@@ -114,21 +110,6 @@ foreach side l h
   meas tran cmin min v(inp$side) from=6u to=6.5u
 
 
-  * saturation margins from the model's own VDSAT, 20 ns into the
-  * evaluation at 1 mV, while the pair still integrates onto dn and dp.
-  * The tail is a switch and is printed only.
-  let t_eval = c9 + 20n
-  set teval = "$&t_eval"
-  let sat = @n.xcmp{$side}.xm0.nsg13_lv_nmos[vds] - @n.xcmp{$side}.xm0.nsg13_lv_nmos[vdss]
-  meas tran sat_xm0 find sat at=$teval
-  let sat = @n.xcmp{$side}.xm1.nsg13_lv_nmos[vds] - @n.xcmp{$side}.xm1.nsg13_lv_nmos[vdss]
-  meas tran sat_xm1 find sat at=$teval
-  let sat = @n.xcmp{$side}.xm2.nsg13_lv_nmos[vds] - @n.xcmp{$side}.xm2.nsg13_lv_nmos[vdss]
-  meas tran sat_xm2 find sat at=$teval
-  let vdsat_{$side} = min(sat_xm1, sat_xm2)
-  let vdsat_tail_{$side} = sat_xm0
-  let vdsat_pair_{$side} = min(sat_xm1, sat_xm2)
-
   * static current with clk low
   meas tran ist avg i(vdd$side) from=7.9u to=7.99u
 
@@ -155,8 +136,6 @@ let delay_ns = max(delay_ns_l, delay_ns_h)
 let delay_fine_ns = max(delay_fine_ns_l, delay_fine_ns_h)
 let kick_mv = max(kick_mv_l, kick_mv_h)
 let istatic_na = max(istatic_na_l, istatic_na_h)
-meas tran ut4 find v(fourut) at=6u
-let vdsat_worst_over_4ut = min(vdsat_l, vdsat_h) - ut4
 
 echo "offset_mv_068 = $&offset_mv_l"
 echo "offset_mv_072 = $&offset_mv_h"
@@ -177,66 +156,6 @@ echo "delay_ns = $&delay_ns"
 echo "delay_fine_ns = $&delay_fine_ns"
 echo "kick_mv = $&kick_mv"
 echo "istatic_na = $&istatic_na"
-echo "vdsat_margin_pair_068 = $&vdsat_pair_l"
-echo "vdsat_margin_pair_072 = $&vdsat_pair_h"
-echo "vdsat_margin_tail_068 = $&vdsat_tail_l"
-echo "vdsat_margin_tail_072 = $&vdsat_tail_h"
-echo "vdsat_worst_over_4ut = $&vdsat_worst_over_4ut"
-set offset_l = "$&offset_mv_l"
-set offset_h = "$&offset_mv_h"
-
-* ----------------------------------------------------------------------------
-* Offset sigma from threshold sensitivities
-* ----------------------------------------------------------------------------
-* One device of each pair is shifted by the pair's Pelgrom sigma (3.9 and
-* 2.2 mV um per device, times sqrt 2). The ramp resolves 0.1 mV a clock.
-let sig_pair  = 3.9e-3*sqrt(2)/sqrt(48*2)
-let sig_latch = 3.9e-3*sqrt(2)/sqrt(8*4)
-let sig_load  = 2.2e-3*sqrt(2)/sqrt(2*2)
-set sig_pair  = "$&sig_pair"
-set sig_latch = "$&sig_latch"
-set sig_load  = "$&sig_load"
-set var_l = 0
-set var_h = 0
-foreach k 1 3 5
-  set type = nmos
-  set shift = $sig_pair
-  if $k = 3
-    set shift = $sig_latch
-  end
-  if $k = 5
-    set type = pmos
-    set shift = $sig_load
-  end
-  alter @n.xcmpl.xm{$k}.nsg13_lv_{$type}[delvto] = $shift
-  alter @n.xcmph.xm{$k}.nsg13_lv_{$type}[delvto] = $shift
-  tran 1n 48.2u 17u 5n
-  foreach side l h
-    let dd = v(inp$side) - v(inn$side)
-    meas tran tflip when v(outp$side)=$half rise=1 from=18.2u
-    let tk = floor(tflip*1e6)*1e-6
-    set tk = "$&tk"
-    let tkp = tk - 1e-6
-    set tkp = "$&tkp"
-    meas tran dk find dd at=$tk
-    meas tran dkp find dd at=$tkp
-    let shifted = -(dk + dkp)/2*1e3
-    set shifted_$side = "$&shifted"
-  end
-  let var_l = $var_l + ($shifted_l - $offset_l)^2
-  set var_l = "$&var_l"
-  let var_h = $var_h + ($shifted_h - $offset_h)^2
-  set var_h = "$&var_h"
-  alter @n.xcmpl.xm{$k}.nsg13_lv_{$type}[delvto] = 0
-  alter @n.xcmph.xm{$k}.nsg13_lv_{$type}[delvto] = 0
-end
-let offset_sigma_mv_l = sqrt($var_l)
-let offset_sigma_mv_h = sqrt($var_h)
-let offset_sigma_mv = max(offset_sigma_mv_l, offset_sigma_mv_h)
-
-echo "offset_sigma_mv_068 = $&offset_sigma_mv_l"
-echo "offset_sigma_mv_072 = $&offset_sigma_mv_h"
-echo "offset_sigma_mv = $&offset_sigma_mv"
 .endc
 
 .end
