@@ -447,14 +447,30 @@ which now lies within about 50 mV of the tails' drains.
 regeneration kicks the 12 pF replica nodes by 0.23 mV at tt and 0.29 mV at
 fast (``comparator`` bench, kick_mv), against 0.13 mV. Scaling the input step
 left the kick unchanged, so it comes from the regeneration and not from the
-input pair's charge. Three attempts were made.
+input pair's charge. Four attempts were made.
 
 1. A 24/4 um input pair: 0.48 mV at tt, worse.
 2. The 48/2 um pair in six 8 um fingers (the kept design): 0.23 mV at tt.
 3. Cross-coupled dummy devices on the inputs to neutralise the drain swing:
    0.163 mV at tt, still above 0.13 mV, so the cell was left without them.
+4. The kept design drawn (layout/comparator.py), with the pair in twelve
+   4 um fingers a side about a common centroid and dn and dp changing tracks
+   at the axis, so that both drains see the same wiring. On the extraction
+   the kick is 0.247 mV at tt, 0.070 mV at slow and 0.259 mV at fast
+   (``signoff sim signoff/namur_lowpass.toml comparator --corner C``). The
+   wiring adds about 0.02 mV at tt. Each input still moves by 14 to 16 mV
+   in common mode during the evaluation (kick_cm_mv, tt and fast).
 
-The row stays in signoff/pending with 0.23 mV at tt as its figure.
+The row stays in signoff/pending with the drawn figures, 0.247 mV at tt and
+0.259 mV at fast. The best figure remains 0.163 mV from attempt 3, which was
+not kept.
+
+**The comparator bench could not run on the extraction.** It read the pair's
+VDS and VDSAT and shifted device thresholds by instance name, and the
+extracted netlist numbers its devices afresh, so every run on the drawn
+comparator stopped with "no such vector". Those parts moved to the
+``comparator_margins`` bench, which runs on the schematic (``make blocks``),
+and the ``comparator`` bench keeps the figures that need only nets.
 
 **VDS - VDSAT stays below 4 U_T where VDS is tied to VGS.** With the margins
 read from psp103's vdss, the gm cell's mirror diode M3 reads -85 mV at fast,
