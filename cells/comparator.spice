@@ -42,6 +42,11 @@ XM10 dp clk vdd vdd sg13_lv_pmos w=1u l=0.5u
 * and its channel charge is gone before each evaluation.
 XM11 tail clk vdd vdd sg13_lv_pmos w=1u l=0.5u
 
+* Neutralisation of the pair's drain coupling, 58 fF each. Swept on the
+* schematic bench, 55 to 60 fF balances the kick between tt and fast.
+XCN1 inn dn cap_cmim w=6u l=6u
+XCN2 inp dp cap_cmim w=6u l=6u
+
 * Equal inverter loads on sn and sp. A latch gate hung directly on them
 * loads the two sides by its held state and adds hysteresis.
 XB1 sn set   vdd vss comparator_inv

@@ -31,6 +31,7 @@ INV_P_W     = 0.5
 INV_P_L     = 1.0
 NOR_P_W     = 1.0
 NOR_P_L     = 1.0
+NEUTRAL_W   = 6.0      # XCN1, XCN2, cap_cmim squares
 
 # ----------------------------------------------------------------------------
 # Drawing choices
@@ -61,6 +62,8 @@ INV_X       = 12.0     # XB1, XB2
 NOR_A_X     = 15.4     # XL1, XL2 input a
 NOR_B_X     = 18.8     # XL1, XL2 input b
 LOGIC_W     = 21.5     # half width of the logic and the well
+NEUTRAL_X   = 13.0     # centres of XCN1 and XCN2, over the pair
+NEUTRAL_Y   = 3.6
 
 if len(PAIR_PATTERN) != PAIR_SPLIT or PAIR_PATTERN != PAIR_PATTERN[::-1]:
     sys.exit("the pair pattern needs one letter per drain strip and must read the same from both ends")
@@ -307,8 +310,28 @@ def half(side):
     d.label("Metal4", "outn" if side < 0 else "outp", out_x, out_y)
 
 
+
+# ----------------------------------------------------------------------------
+# Neutralising capacitors over the pair
+# ----------------------------------------------------------------------------
+# XCN1 joins inn to dn and XCN2 inp to dp. The bottom plate lands on the
+# drain's near track, and the top plate reaches its gate line through a
+# Metal5 island beside the plate.
+def neutral(side):
+    centre = side * NEUTRAL_X
+    d.place("cmim", centre - NEUTRAL_W / 2, NEUTRAL_Y, w=um(NEUTRAL_W), l=um(NEUTRAL_W))
+    d.stack(side * 14.3, DN_Y, 2, 5)
+    gate_y = inn_y if side < 0 else inp_y
+    via_x, island_x = side * 19.9, side * 18.5
+    d.box("TopMetal1", centre, gate_y - 1.0, via_x + side * 0.7, gate_y + 1.0)
+    d.box("TopVia1", via_x - 0.21, gate_y - 0.21, via_x + 0.21, gate_y + 0.21)
+    d.box("Metal5", side * 17.9, gate_y - 1.0, side * 20.6, gate_y + 1.0)
+    d.stack(island_x, gate_y, 2, 5)
+
+
 for side in (-1, 1):
     half(side)
+    neutral(side)
 
 # clk gates of the precharge row
 for gx in precharge_gates:
