@@ -42,8 +42,9 @@ XM10 dp clk vdd vdd sg13_lv_pmos w=1u l=0.5u
 * and its channel charge is gone before each evaluation.
 XM11 tail clk vdd vdd sg13_lv_pmos w=1u l=0.5u
 
-* Neutralisation of the pair's drain coupling, 58 fF each. Swept on the
-* schematic bench, 55 to 60 fF balances the kick between tt and fast.
+* Neutralisation of the pair's drain coupling, 55 fF each. More lowers the
+* kickback at tt and raises it at fast; this size, set on the extraction,
+* gives about the same kick at both.
 XCN1 inn dn cap_cmim w=6u l=6u
 XCN2 inp dp cap_cmim w=6u l=6u
 

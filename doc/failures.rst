@@ -443,27 +443,48 @@ gave 5.4 times code 0 instead of 3.5 (``bias_dc`` at tt, -40, 27, 105 C), and
 the whole circuit landed two codes off. The diode's drain is back on vbn,
 which now lies within about 50 mV of the tails' drains.
 
-**The comparator's kickback stays above 0.1% of Vth.** The latch's
-regeneration kicks the 12 pF replica nodes by 0.23 mV at tt and 0.29 mV at
+**The comparator's kickback exceeded 0.1% of Vth.** The latch's
+regeneration kicked the 12 pF replica nodes by 0.23 mV at tt and 0.29 mV at
 fast (``comparator`` bench, kick_mv), against 0.13 mV. Scaling the input step
 left the kick unchanged, so it comes from the regeneration and not from the
 input pair's charge. Four attempts were made.
 
 1. A 24/4 um input pair: 0.48 mV at tt, worse.
-2. The 48/2 um pair in six 8 um fingers (the kept design): 0.23 mV at tt.
+2. The 48/2 um pair in six 8 um fingers: 0.23 mV at tt, kept until attempt 4.
 3. Cross-coupled dummy devices on the inputs to neutralise the drain swing:
    0.163 mV at tt, still above 0.13 mV, so the cell was left without them.
-4. The kept design drawn (layout/comparator.py), with the pair in twelve
-   4 um fingers a side about a common centroid and dn and dp changing tracks
-   at the axis, so that both drains see the same wiring. On the extraction
-   the kick is 0.247 mV at tt, 0.070 mV at slow and 0.259 mV at fast
-   (``signoff sim signoff/namur_lowpass.toml comparator --corner C``). The
-   wiring adds about 0.02 mV at tt. Each input still moves by 14 to 16 mV
-   in common mode during the evaluation (kick_cm_mv, tt and fast).
+4. A cap_cmim from each drain to the opposite input (XCN1 from dn to inn,
+   XCN2 from dp to inp), drawn over the pair, to neutralise the pair's drain
+   coupling. Drawn without them (layout/comparator.py, the pair in twelve
+   4 um fingers a side about a common centroid, dn and dp changing tracks at
+   the axis), the comparator gave 0.247 mV at tt and 0.259 mV at fast on the
+   extraction, against 0.245 mV at tt on its schematic. On the schematic
+   bench, with the capacitor size changed in cells/comparator.spice for each
+   run, more capacitance lowered the kick at tt and raised it at fast once
+   past about 50 fF, as the following table shows (kick_mv at the 0.68 and
+   0.72 V common modes, capacitors by their area term).
 
-The row stays in signoff/pending with the drawn figures, 0.247 mV at tt and
-0.259 mV at fast. The best figure remains 0.163 mV from attempt 3, which was
-not kept.
+   ==========  ===============  ===============
+   capacitor   tt               fast
+   ==========  ===============  ===============
+   5 fF        0.236, 0.196
+   10 fF       0.228, 0.191
+   20 fF       0.209, 0.181
+   40 fF       0.163, 0.158
+   50 fF       0.135, 0.143     0.091, 0.005
+   55 fF       0.120, 0.136     0.119, 0.033
+   60 fF       0.102, 0.127     0.147, 0.063
+   80 fF       0.011, 0.084     0.254, 0.178
+   ==========  ===============  ===============
+
+   Drawn at 58 fF, the extraction gave 0.111 mV at tt and 0.136 mV at fast,
+   and at 55 fF (6 um squares, the kept design) 0.120 mV at tt, 0.075 mV at
+   slow and 0.117 mV at fast (``signoff sim signoff/namur_lowpass.toml
+   comparator --corner C``). The limit is met at the three corners, with
+   about 0.01 mV of margin at tt and fast. The capacitors slow the decision
+   at 1 mV from 93 to 111 ns at tt and from 149 to 162 ns at fast.
+
+The kickback row's figures are now those of attempt 4 on the extraction.
 
 **The comparator bench could not run on the extraction.** It read the pair's
 VDS and VDSAT and shifted device thresholds by instance name, and the

@@ -43,8 +43,8 @@ PAIR_PATTERN = "ABBAABBAABBA"
 TIE_H       = 0.8
 TAIL_Y      = 2.0
 PAIR_Y      = 5.0
-DN_Y        = 9.6      # dn and dp lines above the pair
-DP_Y        = 10.3
+NEAR_Y      = 9.6      # drain tracks above the pair
+FAR_Y       = 10.3
 SIDE_TIE_Y  = 10.9     # substrate ties under the logic
 CROSS_Y     = 11.5
 LOGIC_N_Y   = 18.0
@@ -111,6 +111,8 @@ d.wire("Metal2", tail_gates[0], clk_low_y, tail_gates[1], clk_low_y)
 d.label("Metal2", "clk", tail_gates[0], clk_low_y)
 stub(tail_x + strip_x(tail_pitch, 0), TAIL_Y + TAIL_W / 2, TIE_H / 2)
 tail_drain = tail_x + strip_x(tail_pitch, 2)
+
+# The mid strip alone is under the minimum Metal1 area, so it is lengthened.
 stub(tail_x + strip_x(tail_pitch, 1), TAIL_Y - 0.15, TAIL_Y + TAIL_W + 0.15)
 
 # ----------------------------------------------------------------------------
@@ -132,12 +134,10 @@ for finger, gx in enumerate(pair_gates):
         y = inp_y
         d.box("GatPoly", gx - 0.3, y - 0.15, gx + 0.3, PAIR_Y)
         d.poly_contact(gx, y)
-        near = pair_strips[finger] if finger == 0 else pair_strips[finger + 1]
-        far = pair_strips[finger + 1] if finger == 0 else pair_strips[finger]
-        d.box("Metal1", min(near, far) - 0.08, y - 0.15, max(near, far) + 0.08, y + 0.15)
+        d.box("Metal1", pair_strips[finger] - 0.08, y - 0.15, pair_strips[finger + 1] + 0.08, y + 0.15)
         continue
-    side = PAIR_PATTERN[(finger - 1) // 2]
-    y = inp_y if side == "A" else inn_y
+    letter = PAIR_PATTERN[(finger - 1) // 2]
+    y = inp_y if letter == "A" else inn_y
     d.box("GatPoly", gx - 0.3, y - 0.15, gx + 0.3, PAIR_Y)
     d.poly_contact(gx, y)
     d.via(1, gx, y)
@@ -159,7 +159,7 @@ stub(tail_drain, TAIL_Y, tail_bus_y)
 # neighbours. They change tracks at the axis, dn in Metal4 past the clk and
 # tail verticals, dp in Metal2.
 def drain_track(net, x):
-    return DN_Y if (net == "dn") == (x < 0) else DP_Y
+    return NEAR_Y if (net == "dn") == (x < 0) else FAR_Y
 
 
 drain_strips = pair_strips[2:-2:2]
@@ -168,16 +168,16 @@ for letter, x in zip(PAIR_PATTERN, drain_strips):
     stub(x, PAIR_Y + PAIR_FW, y)
     d.via(1, x, y)
 swap = 1.2
-for y in (DN_Y, DP_Y):
+for y in (NEAR_Y, FAR_Y):
     d.wire("Metal2", drain_strips[0], y, -swap, y)
     d.wire("Metal2", swap, y, drain_strips[-1], y)
-d.stack(-swap, DN_Y, 2, 4)
-d.stack(swap, DP_Y, 2, 4)
-d.wire("Metal4", -swap, DN_Y, swap, DN_Y)
-d.wire("Metal4", swap, DN_Y, swap, DP_Y)
-d.wire("Metal2", -swap, DP_Y, 0.0, DP_Y)
-d.wire("Metal2", 0.0, DP_Y, 0.0, DN_Y)
-d.wire("Metal2", 0.0, DN_Y, swap, DN_Y)
+d.stack(-swap, NEAR_Y, 2, 4)
+d.stack(swap, FAR_Y, 2, 4)
+d.wire("Metal4", -swap, NEAR_Y, swap, NEAR_Y)
+d.wire("Metal4", swap, NEAR_Y, swap, FAR_Y)
+d.wire("Metal2", -swap, FAR_Y, 0.0, FAR_Y)
+d.wire("Metal2", 0.0, FAR_Y, 0.0, NEAR_Y)
+d.wire("Metal2", 0.0, NEAR_Y, swap, NEAR_Y)
 
 # ----------------------------------------------------------------------------
 # Substrate ties and vss
@@ -221,7 +221,7 @@ def half(side):
 
     # XM3 or XM4: source on the drain line of its side, gate on the other side
     outer, inner, gate = strips(side, CROSS_X, CROSS_Y, CROSS_N_W, CROSS_N_L, "nmos")
-    drain_y = DN_Y
+    drain_y = NEAR_Y
     stub(outer, CROSS_Y, drain_y)
     d.via(1, outer, drain_y)
     stub(inner, CROSS_Y + CROSS_N_W, own_y)
@@ -320,7 +320,7 @@ def half(side):
 def neutral(side):
     centre = side * NEUTRAL_X
     d.place("cmim", centre - NEUTRAL_W / 2, NEUTRAL_Y, w=um(NEUTRAL_W), l=um(NEUTRAL_W))
-    d.stack(side * 14.3, DN_Y, 2, 5)
+    d.stack(side * 14.3, NEAR_Y, 2, 5)
     gate_y = inn_y if side < 0 else inp_y
     via_x, island_x = side * 19.9, side * 18.5
     d.box("TopMetal1", centre, gate_y - 1.0, via_x + side * 0.7, gate_y + 1.0)

@@ -62,7 +62,7 @@ its four points (-40 and 105 C at 1.08 and 1.32 V) at each corner.
 | lowpass (dB) | 17 to 21 | 20.19 | 20.14 | 20.49 | met, extracted core, `whole` |
 | peaking (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted core, `ac` (Q 0.708, 0.703, 0.712) |
 | core_peaking, drawn core alone (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted, `core` in signoff/biquad.toml (Q 0.709, 0.702, 0.715) |
-| comparator_offset, drawn comparator, sigma of 30 samples (mV) | at most 0.75 | 0.526 | | | met, extracted, `offset` in signoff/comparator.toml at tt |
+| comparator_offset, drawn comparator, sigma of 30 samples (mV) | at most 0.75 | 0.394 | | | met, extracted, `offset` in signoff/comparator.toml at tt |
 | bias_startup (us) | at most 30 | 24.9 | 28.8 | 12.1 | met, schematic, `startup` |
 | bias_loop_pm (degrees) | at least 60 | 75.7 | 78.9 | 76.3 | met, schematic, `bias_loop` |
 | model_fc, model against transistors, worst of codes 0, 14, 31 (%) | at most 3 | 0.36 | 1.23 | 1.21 | met, model against extracted core, `model` (section 6) |
@@ -196,16 +196,21 @@ the precharge devices, the buffers and the set-reset latch are mirrored about
 the vertical axis, so that sn and sp carry the same devices. dn and dp
 change tracks at the axis, so that both drain lines see the same neighbours.
 The sn and sp lines run one above the other between the NMOS and PMOS rows
-without changing tracks, so their wiring is close to equal but not exactly. The comparator measures 65.2 by 26.9 um. signoff/comparator.toml
-runs the kit's DRC and LVS and the `offset` bench (benches/offset.sp) over
-30 mismatch samples on its extraction, and signoff/namur_lowpass.toml takes
-the extracted comparator into every bench that holds it. Over those samples
-at tt the offset has a sigma of 0.526 mV and a mean of -0.335 mV (`signoff
-sim signoff/comparator.toml offset --corner tt`). Without mismatch the
-`comparator` bench reads offset_mv of 0.23 and 0.34 mV at its two common
-modes on the extraction and 0.03 mV on the schematic (`signoff sim
-signoff/namur_lowpass.toml comparator --corner tt`, with and without
-`--schematic`), so the drawing adds about 0.3 mV of systematic offset.
+without changing tracks, so their wiring is close to equal but not exactly.
+Two 55 fF cap_cmim squares over the pair join each drain to the opposite
+input (dn to inn, dp to inp) and neutralise the pair's drain coupling, which
+brings the kickback onto the 12 pF inputs under 0.13 mV at tt, slow and fast
+(doc/failures.rst, section 1.9). The comparator measures 65.2 by 26.9 um.
+
+signoff/comparator.toml runs the kit's DRC and LVS and the `offset` bench
+(benches/offset.sp) over 30 mismatch samples on the extraction, and
+signoff/namur_lowpass.toml takes the extracted comparator into every bench
+that holds it. Over those samples at tt the offset has a sigma of 0.394 mV
+and a mean of -0.321 mV (`signoff run signoff/comparator.toml`). Without
+mismatch the `comparator` bench reads offset_mv of 0.23 mV at both common
+modes on the extraction at tt (`signoff sim signoff/namur_lowpass.toml
+comparator --corner tt`) and 0.03 mV on the schematic, so the drawing adds
+about 0.2 to 0.3 mV of systematic offset.
 
 ![drawn comparator](doc/comparator_layout.png)
 
