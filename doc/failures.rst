@@ -482,7 +482,10 @@ input pair's charge. Four attempts were made.
    slow and 0.117 mV at fast (``signoff sim signoff/namur_lowpass.toml
    comparator --corner C``). The limit is met at the three corners, with
    about 0.01 mV of margin at tt and fast. The capacitors slow the decision
-   at 1 mV from 93 to 111 ns at tt and from 149 to 162 ns at fast.
+   at 1 mV from 93 to 111 ns at tt and from 149 to 162 ns at fast. They
+   also load CA and CB, so the ``replica`` bench at tt reads a CA node total
+   (ca_pf) of 12.045 pF against 11.95 to 11.96 pF before, with cb_ca_pct at
+   0.027% and offset_shift_pct at -0.182%.
 
 The kickback row's figures are now those of attempt 4 on the extraction.
 
