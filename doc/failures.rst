@@ -485,7 +485,9 @@ input pair's charge. Four attempts were made.
    at 1 mV from 93 to 111 ns at tt and from 149 to 162 ns at fast. They
    also load CA and CB, so the ``replica`` bench at tt reads a CA node total
    (ca_pf) of 12.045 pF against 11.95 to 11.96 pF before, with cb_ca_pct at
-   0.027% and offset_shift_pct at -0.182%.
+   0.027% and offset_shift_pct at -0.182%. The ``whole`` bench at tt, 27 C,
+   1.2 V (``--at temp=27 --at vdd=1.2``) still sets code 14, with
+   fc_err_pct at 0.70%. Its other corners were not run.
 
 The kickback row's figures are now those of attempt 4 on the extraction.
 
