@@ -23,8 +23,8 @@ XM0 tail clk mid vss sg13_lv_nmos w=0.3u l=4u        $ about 1 uA, pair in weak 
 XM12 mid clk vss vss sg13_lv_nmos w=0.3u l=4u       $ stacked against leakage
 
 * input pair
-XM1 dn inp tail vss sg13_lv_nmos w=48u l=2u ng=6     $ 96 um2, 0.56 mV sigma, 8 um fingers
-XM2 dp inn tail vss sg13_lv_nmos w=48u l=2u ng=6
+XM1 dn inp tail vss sg13_lv_nmos w=48u l=2u ng=12    $ 96 um2, 0.56 mV sigma, 4 um fingers
+XM2 dp inn tail vss sg13_lv_nmos w=48u l=2u ng=12
 
 * cross-coupled pair
 XM3 sn sp dn  vss sg13_lv_nmos w=8u l=4u             $ 32 um2, divided by the pre-gain
@@ -42,6 +42,12 @@ XM10 dp clk vdd vdd sg13_lv_pmos w=1u l=0.5u
 * and its channel charge is gone before each evaluation.
 XM11 tail clk vdd vdd sg13_lv_pmos w=1u l=0.5u
 
+* Neutralisation of the pair's drain coupling, 55 fF each. More lowers the
+* kickback at tt and raises it at fast; this size, set on the extraction,
+* gives about the same kick at both.
+XCN1 inn dn cap_cmim w=6u l=6u
+XCN2 inp dp cap_cmim w=6u l=6u
+
 * Equal inverter loads on sn and sp. A latch gate hung directly on them
 * loads the two sides by its held state and adds hysteresis.
 XB1 sn set   vdd vss comparator_inv
@@ -50,12 +56,5 @@ XB2 sp reset vdd vss comparator_inv
 * set-reset latch, holds through precharge
 XL1 reset outn outp vdd vss comparator_nor
 XL2 set   outp outn vdd vss comparator_nor
-
-* wire loads
-XW1 sn   vss cparasitic c=2f
-XW2 sp   vss cparasitic c=2f
-XW3 dn   vss cparasitic c=2f
-XW4 dp   vss cparasitic c=2f
-XW5 tail vss cparasitic c=2f
 
 .ends comparator
