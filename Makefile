@@ -103,11 +103,13 @@ crossing-%:
 flow: venv
 	$(PYTHON) flow/sar_flow.py
 
-# drawn core and its picture
+# drawn blocks and their pictures
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad.py \
-		-rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+	$(KLAYOUT) -r layout/biquad.py -rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+	$(KLAYOUT) -r layout/replica.py -rd out=build/gds/replica.gds -rd png=doc/replica_layout.png
 
 # datasheet curves from the whole, frozen and noise benches at the corners
 # Outside CI. Each run writes build/datasheet/BENCH-CORNER.
@@ -123,9 +125,10 @@ datasheet-%:
 		--out build/datasheet/$* > build/datasheet-$*.log 2>&1 \
 		|| { echo "$*: FAILED, see build/datasheet-$*.log"; exit 1; }
 
-# the project's own LU.b and wide-metal spacing check on the drawn core
+# the project's own LU.b and wide-metal spacing check on the drawn blocks
 rules: venv layout
 	$(PYTHON) layout/rules.py build/gds/biquad.gds
+	$(PYTHON) layout/rules.py build/gds/replica.gds
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -133,6 +136,7 @@ pytest: venv
 signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/biquad.toml
+	signoff run signoff/replica.toml
 
 test: pytest rules signoff
 

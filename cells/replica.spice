@@ -163,30 +163,134 @@ XS14 ci  vss free_cal hold_cal vdd vss replica_tgw
 * transconductor, a copy of gm1
 XGM gp gn out vbn en vdd vss gm_cell
 
-* integrating capacitors
-* 12.0 pF node totals at tt with CI, the switches, cell output, wire and
-* comparator input. CI sets the step: 720 units times CI over the node
-* total, centred on the whole circuit's calibrated cutoff at tt. CIB is its
-* twin on CB with the lower plate held, so the node totals match.
-XCA1 out_a vss cap_cmim w=41.92u l=41.92u   $ 2 C1 less CI and 0.3 pF of node load
-XCA2 out_a vss cap_cmim w=41.92u l=41.92u
-XCA3 out_a vss cap_cmim w=41.92u l=41.92u
-XCA4 out_a vss cap_cmim w=41.92u l=41.92u
-XCI  out_a ci  cap_cmim w=27.41u l=27.41u   $ 1.13 pF, step of 68 units
-XCB1 out_b vss cap_cmim w=41.92u l=41.92u
-XCB2 out_b vss cap_cmim w=41.92u l=41.92u
-XCB3 out_b vss cap_cmim w=41.92u l=41.92u
-XCB4 out_b vss cap_cmim w=41.92u l=41.92u
-XCIB out_b vss cap_cmim w=27.41u l=27.41u
-
-* wire loads
-XW1 out   vss cparasitic c=10f
-XW2 out_a vss cparasitic c=20f
-XW3 out_b vss cparasitic c=20f
-XW4 gp    vss cparasitic c=5f
-XW5 gn    vss cparasitic c=5f
-XW6 rlo   vss cparasitic c=5f
-XW7 rm    vss cparasitic c=5f
-XW8 ci    vss cparasitic c=5f
+* integrating capacitors, units of the core's C1 (layout/replica.py)
+* CA and CI make 62 units, twice C1's 31. With the switches, cell output
+* and comparator input the node totals come to 12.1 pF at tt (balance
+* bench). CI sets the step, 720 units times CI over the node total, and
+* CIB is its twin on CB with the lower plate held, so the totals match.
+XCA1   out_a vss cap_cmim w=11.21u l=11.21u   $ 56 units, 10.66 pF
+XCA2   out_a vss cap_cmim w=11.21u l=11.21u
+XCA3   out_a vss cap_cmim w=11.21u l=11.21u
+XCA4   out_a vss cap_cmim w=11.21u l=11.21u
+XCA5   out_a vss cap_cmim w=11.21u l=11.21u
+XCA6   out_a vss cap_cmim w=11.21u l=11.21u
+XCA7   out_a vss cap_cmim w=11.21u l=11.21u
+XCA8   out_a vss cap_cmim w=11.21u l=11.21u
+XCA9   out_a vss cap_cmim w=11.21u l=11.21u
+XCA10  out_a vss cap_cmim w=11.21u l=11.21u
+XCA11  out_a vss cap_cmim w=11.21u l=11.21u
+XCA12  out_a vss cap_cmim w=11.21u l=11.21u
+XCA13  out_a vss cap_cmim w=11.21u l=11.21u
+XCA14  out_a vss cap_cmim w=11.21u l=11.21u
+XCA15  out_a vss cap_cmim w=11.21u l=11.21u
+XCA16  out_a vss cap_cmim w=11.21u l=11.21u
+XCA17  out_a vss cap_cmim w=11.21u l=11.21u
+XCA18  out_a vss cap_cmim w=11.21u l=11.21u
+XCA19  out_a vss cap_cmim w=11.21u l=11.21u
+XCA20  out_a vss cap_cmim w=11.21u l=11.21u
+XCA21  out_a vss cap_cmim w=11.21u l=11.21u
+XCA22  out_a vss cap_cmim w=11.21u l=11.21u
+XCA23  out_a vss cap_cmim w=11.21u l=11.21u
+XCA24  out_a vss cap_cmim w=11.21u l=11.21u
+XCA25  out_a vss cap_cmim w=11.21u l=11.21u
+XCA26  out_a vss cap_cmim w=11.21u l=11.21u
+XCA27  out_a vss cap_cmim w=11.21u l=11.21u
+XCA28  out_a vss cap_cmim w=11.21u l=11.21u
+XCA29  out_a vss cap_cmim w=11.21u l=11.21u
+XCA30  out_a vss cap_cmim w=11.21u l=11.21u
+XCA31  out_a vss cap_cmim w=11.21u l=11.21u
+XCA32  out_a vss cap_cmim w=11.21u l=11.21u
+XCA33  out_a vss cap_cmim w=11.21u l=11.21u
+XCA34  out_a vss cap_cmim w=11.21u l=11.21u
+XCA35  out_a vss cap_cmim w=11.21u l=11.21u
+XCA36  out_a vss cap_cmim w=11.21u l=11.21u
+XCA37  out_a vss cap_cmim w=11.21u l=11.21u
+XCA38  out_a vss cap_cmim w=11.21u l=11.21u
+XCA39  out_a vss cap_cmim w=11.21u l=11.21u
+XCA40  out_a vss cap_cmim w=11.21u l=11.21u
+XCA41  out_a vss cap_cmim w=11.21u l=11.21u
+XCA42  out_a vss cap_cmim w=11.21u l=11.21u
+XCA43  out_a vss cap_cmim w=11.21u l=11.21u
+XCA44  out_a vss cap_cmim w=11.21u l=11.21u
+XCA45  out_a vss cap_cmim w=11.21u l=11.21u
+XCA46  out_a vss cap_cmim w=11.21u l=11.21u
+XCA47  out_a vss cap_cmim w=11.21u l=11.21u
+XCA48  out_a vss cap_cmim w=11.21u l=11.21u
+XCA49  out_a vss cap_cmim w=11.21u l=11.21u
+XCA50  out_a vss cap_cmim w=11.21u l=11.21u
+XCA51  out_a vss cap_cmim w=11.21u l=11.21u
+XCA52  out_a vss cap_cmim w=11.21u l=11.21u
+XCA53  out_a vss cap_cmim w=11.21u l=11.21u
+XCA54  out_a vss cap_cmim w=11.21u l=11.21u
+XCA55  out_a vss cap_cmim w=11.21u l=11.21u
+XCA56  out_a vss cap_cmim w=11.21u l=11.21u
+XCI1   out_a ci  cap_cmim w=11.21u l=11.21u   $ 6 units, 1.14 pF
+XCI2   out_a ci  cap_cmim w=11.21u l=11.21u
+XCI3   out_a ci  cap_cmim w=11.21u l=11.21u
+XCI4   out_a ci  cap_cmim w=11.21u l=11.21u
+XCI5   out_a ci  cap_cmim w=11.21u l=11.21u
+XCI6   out_a ci  cap_cmim w=11.21u l=11.21u
+XCB1   out_b vss cap_cmim w=11.21u l=11.21u   $ 56 units, 10.66 pF
+XCB2   out_b vss cap_cmim w=11.21u l=11.21u
+XCB3   out_b vss cap_cmim w=11.21u l=11.21u
+XCB4   out_b vss cap_cmim w=11.21u l=11.21u
+XCB5   out_b vss cap_cmim w=11.21u l=11.21u
+XCB6   out_b vss cap_cmim w=11.21u l=11.21u
+XCB7   out_b vss cap_cmim w=11.21u l=11.21u
+XCB8   out_b vss cap_cmim w=11.21u l=11.21u
+XCB9   out_b vss cap_cmim w=11.21u l=11.21u
+XCB10  out_b vss cap_cmim w=11.21u l=11.21u
+XCB11  out_b vss cap_cmim w=11.21u l=11.21u
+XCB12  out_b vss cap_cmim w=11.21u l=11.21u
+XCB13  out_b vss cap_cmim w=11.21u l=11.21u
+XCB14  out_b vss cap_cmim w=11.21u l=11.21u
+XCB15  out_b vss cap_cmim w=11.21u l=11.21u
+XCB16  out_b vss cap_cmim w=11.21u l=11.21u
+XCB17  out_b vss cap_cmim w=11.21u l=11.21u
+XCB18  out_b vss cap_cmim w=11.21u l=11.21u
+XCB19  out_b vss cap_cmim w=11.21u l=11.21u
+XCB20  out_b vss cap_cmim w=11.21u l=11.21u
+XCB21  out_b vss cap_cmim w=11.21u l=11.21u
+XCB22  out_b vss cap_cmim w=11.21u l=11.21u
+XCB23  out_b vss cap_cmim w=11.21u l=11.21u
+XCB24  out_b vss cap_cmim w=11.21u l=11.21u
+XCB25  out_b vss cap_cmim w=11.21u l=11.21u
+XCB26  out_b vss cap_cmim w=11.21u l=11.21u
+XCB27  out_b vss cap_cmim w=11.21u l=11.21u
+XCB28  out_b vss cap_cmim w=11.21u l=11.21u
+XCB29  out_b vss cap_cmim w=11.21u l=11.21u
+XCB30  out_b vss cap_cmim w=11.21u l=11.21u
+XCB31  out_b vss cap_cmim w=11.21u l=11.21u
+XCB32  out_b vss cap_cmim w=11.21u l=11.21u
+XCB33  out_b vss cap_cmim w=11.21u l=11.21u
+XCB34  out_b vss cap_cmim w=11.21u l=11.21u
+XCB35  out_b vss cap_cmim w=11.21u l=11.21u
+XCB36  out_b vss cap_cmim w=11.21u l=11.21u
+XCB37  out_b vss cap_cmim w=11.21u l=11.21u
+XCB38  out_b vss cap_cmim w=11.21u l=11.21u
+XCB39  out_b vss cap_cmim w=11.21u l=11.21u
+XCB40  out_b vss cap_cmim w=11.21u l=11.21u
+XCB41  out_b vss cap_cmim w=11.21u l=11.21u
+XCB42  out_b vss cap_cmim w=11.21u l=11.21u
+XCB43  out_b vss cap_cmim w=11.21u l=11.21u
+XCB44  out_b vss cap_cmim w=11.21u l=11.21u
+XCB45  out_b vss cap_cmim w=11.21u l=11.21u
+XCB46  out_b vss cap_cmim w=11.21u l=11.21u
+XCB47  out_b vss cap_cmim w=11.21u l=11.21u
+XCB48  out_b vss cap_cmim w=11.21u l=11.21u
+XCB49  out_b vss cap_cmim w=11.21u l=11.21u
+XCB50  out_b vss cap_cmim w=11.21u l=11.21u
+XCB51  out_b vss cap_cmim w=11.21u l=11.21u
+XCB52  out_b vss cap_cmim w=11.21u l=11.21u
+XCB53  out_b vss cap_cmim w=11.21u l=11.21u
+XCB54  out_b vss cap_cmim w=11.21u l=11.21u
+XCB55  out_b vss cap_cmim w=11.21u l=11.21u
+XCB56  out_b vss cap_cmim w=11.21u l=11.21u
+XCIB1  out_b vss cap_cmim w=11.21u l=11.21u   $ 6 units, 1.14 pF
+XCIB2  out_b vss cap_cmim w=11.21u l=11.21u
+XCIB3  out_b vss cap_cmim w=11.21u l=11.21u
+XCIB4  out_b vss cap_cmim w=11.21u l=11.21u
+XCIB5  out_b vss cap_cmim w=11.21u l=11.21u
+XCIB6  out_b vss cap_cmim w=11.21u l=11.21u
 
 .ends replica
