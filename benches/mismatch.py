@@ -19,11 +19,12 @@ FINE_SPAN_V = 0.4e-3
 FINE_CLOCKS = 16
 
 # Divider taps in units of the 720-unit string, and the step that CI gives
-# CA in the same units: replica bench at tt, step_mv 85.56 mV over 1.247 mV
-# a unit (t_rmid - t_rlo over 36 units). The threshold is the sum.
+# CA in the same units: replica bench at tt on the extracted replica, step_mv
+# 81.38 mV over 1.247 mV a unit (t_rmid - t_rlo over 36 units). The
+# threshold is the sum.
 TAP_RLO = 576
 TAP_RMID = 612
-STEP_UNITS = 68.6
+STEP_UNITS = 65.3
 THRESHOLD_UNITS = TAP_RMID - TAP_RLO + STEP_UNITS
 
 # At balance CA and CB both end here, where the comparator decides.

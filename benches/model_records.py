@@ -20,7 +20,7 @@ GM_OVER_C = [round(0.70 + 0.05 * step, 2) for step in range(15)]
 # Divider taps in units of the 720-unit string (cells/replica.spice) and the
 # step that CI gives CA, as in the mismatch bench.
 TAP_RLO, TAP_RMID, UNITS = 576, 612, 720
-STEP_UNITS = 68.6
+STEP_UNITS = 65.3
 CLOCK_S = 1e-6
 TRIAL_PHASES = {"rst": (0, 3), "inta": (3, 9), "intb": (10, 16)}
 DECIDE_S = 16.5e-6

@@ -91,7 +91,7 @@ XI8 clear_b clear      vdd vss replica_inv
 XG5 hold_cal pd        free          vdd vss replica_nor2
 XI9 free  hold         vdd vss replica_inv
 
-* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_mid 612
+* divider, 720 units: vn 556, cm 560, vp 564, r_lo 576, r_mid 612, step 702
 XMS top pd vref vdd sg13_lv_pmos w=10u l=0.13u   $ 0.2% of the string, ratios unaffected
 XD1  vss d64a vss replica_r64
 XD2  d64a d64b vss replica_r64
@@ -114,15 +114,15 @@ XD18 d572 rlo  vss replica_r4
 XD19 rlo  d592 vss replica_r16
 XD20 d592 d608 vss replica_r16
 XD21 d608 rmid vss replica_r4
-XD22 rmid d676 vss replica_r64
-XD23 d676 d692 vss replica_r16
-XD24 d692 d708 vss replica_r16
-XD25 d708 d712 vss replica_r4
-XD26 d712 d716 vss replica_r4
-XD27 d716 d717 vss replica_r1
-XD28 d717 d718 vss replica_r1
-XD29 d718 d719 vss replica_r1
-XD30 d719 top  vss replica_r1
+XD22 rmid  d676  vss replica_r64
+XD23 d676  d692  vss replica_r16
+XD24 d692  d696  vss replica_r4
+XD25 d696  d700  vss replica_r4
+XD26 d700  d701  vss replica_r1
+XD27 d701  rstep vss replica_r1
+XD28 rstep d718  vss replica_r16
+XD29 d718  d719  vss replica_r1
+XD30 d719  top   vss replica_r1
 
 * Thevenin of r_mid raised to that of r_lo (23.9 kohm), so the cell's
 * current during a reset shifts CA and CB alike.
@@ -149,26 +149,28 @@ XS12 out_b rm  hold free   vdd vss replica_tgw
 
 * threshold step on CA
 * The threshold is split between the start of CB on r_mid, 36 units above
-* r_lo, and a step of 68 units that CI gives CA when intb starts, after CA
-* has left the cell. The halves then run the cell output over nearly the
-* same range, with CB's about 18 mV below CA's on average. The cell's output
-* conductance then lowers the decision by about 0.9 go/gm, as the filter's
-* own cells lower its cutoff, so the code follows the filter over supply
-* and temperature. With the earlier window of r_lo to r_hi the halves ran
+* r_lo, and a step of 65 units that CI gives CA from the 702-unit tap when
+* intb starts, after CA has left the cell. The halves then run the cell
+* output over nearly the same range, with CB's about 18 mV below CA's on
+* average. The cell's output conductance then lowers the decision by about
+* 0.9 go/gm, as the filter's own cells lower its cutoff, so the code
+* follows the filter over supply and temperature. With the earlier window of r_lo to r_hi the halves ran
 * Vth/2 apart, and go Vth / (4 gm Vs), 8 to 10%, entered the decision with
 * the opposite sign.
-XS13 ci  top hold_cal free_cal vdd vss replica_tgw
+XS13 ci  rstep hold_cal free_cal vdd vss replica_tgw
 XS14 ci  vss free_cal hold_cal vdd vss replica_tgw
 
 * transconductor, a copy of gm1
 XGM gp gn out vbn en vdd vss gm_cell
 
 * integrating capacitors, units of the core's C1 (layout/replica.py)
-* CA and CI make 62 units, twice C1's 31. With the switches, cell output
-* and comparator input the node totals come to 12.1 pF at tt (balance
-* bench). CI sets the step, 720 units times CI over the node total, and
-* CIB is its twin on CB with the lower plate held, so the totals match.
-XCA1   out_a vss cap_cmim w=11.21u l=11.21u   $ 56 units, 10.66 pF
+* CA and CI make 62 units, twice C1's 31. With the switches, the cell
+* output and the drawn wiring the node totals come to 12.38 pF at tt, and
+* 12.52 pF with the comparator input (balance and replica benches,
+* extracted). CI sets the step, the tap's 702 units times CI over the node
+* total, and CIB is its twin on CB with the lower plate held, so the totals
+* match. The step was re-centred on the whole bench at tt.
+XCA1   out_a vss cap_cmim w=11.21u l=11.21u   $ 56 units, 10.66 pF drawn
 XCA2   out_a vss cap_cmim w=11.21u l=11.21u
 XCA3   out_a vss cap_cmim w=11.21u l=11.21u
 XCA4   out_a vss cap_cmim w=11.21u l=11.21u
@@ -224,13 +226,13 @@ XCA53  out_a vss cap_cmim w=11.21u l=11.21u
 XCA54  out_a vss cap_cmim w=11.21u l=11.21u
 XCA55  out_a vss cap_cmim w=11.21u l=11.21u
 XCA56  out_a vss cap_cmim w=11.21u l=11.21u
-XCI1   out_a ci  cap_cmim w=11.21u l=11.21u   $ 6 units, 1.14 pF
+XCI1   out_a ci  cap_cmim w=11.21u l=11.21u   $ 6 units, 1.14 pF drawn
 XCI2   out_a ci  cap_cmim w=11.21u l=11.21u
 XCI3   out_a ci  cap_cmim w=11.21u l=11.21u
 XCI4   out_a ci  cap_cmim w=11.21u l=11.21u
 XCI5   out_a ci  cap_cmim w=11.21u l=11.21u
 XCI6   out_a ci  cap_cmim w=11.21u l=11.21u
-XCB1   out_b vss cap_cmim w=11.21u l=11.21u   $ 56 units, 10.66 pF
+XCB1   out_b vss cap_cmim w=11.21u l=11.21u   $ 56 units, 10.66 pF drawn
 XCB2   out_b vss cap_cmim w=11.21u l=11.21u
 XCB3   out_b vss cap_cmim w=11.21u l=11.21u
 XCB4   out_b vss cap_cmim w=11.21u l=11.21u
@@ -286,7 +288,7 @@ XCB53  out_b vss cap_cmim w=11.21u l=11.21u
 XCB54  out_b vss cap_cmim w=11.21u l=11.21u
 XCB55  out_b vss cap_cmim w=11.21u l=11.21u
 XCB56  out_b vss cap_cmim w=11.21u l=11.21u
-XCIB1  out_b vss cap_cmim w=11.21u l=11.21u   $ 6 units, 1.14 pF
+XCIB1  out_b vss cap_cmim w=11.21u l=11.21u   $ 6 units, 1.14 pF drawn
 XCIB2  out_b vss cap_cmim w=11.21u l=11.21u
 XCIB3  out_b vss cap_cmim w=11.21u l=11.21u
 XCIB4  out_b vss cap_cmim w=11.21u l=11.21u

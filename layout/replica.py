@@ -27,8 +27,8 @@ UNIT_W       = 2.0      # replica_r1
 UNIT_L       = 1.33
 RS_W         = 1.0      # XRS
 RS_L         = 18.6
-TAPS         = {"vn": 556, "cm": 560, "vp": 564, "rlo": 576, "rmid": 612, "top": 720}
-CI_TAP       = "top"
+TAPS         = {"vn": 556, "cm": 560, "vp": 564, "rlo": 576, "rmid": 612, "rstep": 702, "top": 720}
+CI_TAP       = "rstep"
 
 # ----------------------------------------------------------------------------
 # Drawing choices
@@ -272,7 +272,7 @@ def boundary(units):
 
 
 # taps: Metal2 down out of the string, Metal4 down to the channel
-tap_lanes = {"vn": 0.5, "vp": 1.5, "rlo": 1.5, "rmid": 1.5, "top": 1.6, "cm": 0.4}
+tap_lanes = {"vn": 0.5, "vp": 1.5, "rlo": 1.5, "rmid": 1.5, "top": 1.6, "cm": 0.4, "rstep": 0.5}
 for net, units in TAPS.items():
     if units == DIVIDER:
         column = unit_column(rows - 1, UNITS_PER_ROW - 1)
@@ -456,8 +456,10 @@ lanes.append(("vss", "Metal4", vss_x, divider_top + 0.7))
 # ----------------------------------------------------------------------------
 # One Metal3 track a net. Lanes from the band rise in Metal2, those from the
 # gm cell, the divider and the array in Metal4, and each ends on its track.
+# The cell's inputs take the lowest tracks, side by side between the two
+# supplies, so that no signal couples into one input and not the other.
 PORTS = ["vref", "rst", "inta", "join", "intb", "pd", "out_a", "out_b", "vdd", "vss"]
-order = []
+order = ["vdd", "gp", "gn", "vss"]
 for net, *_ in lanes:
     if net not in order:
         order.append(net)
