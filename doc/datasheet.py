@@ -208,7 +208,7 @@ def area_estimate(drawn_core_um2):
     overhead = drawn_core_um2 / device_area["biquad"]
     print(f"biquad: drawn {drawn_core_um2:.0f} um2, device area {device_area['biquad']:.0f} um2, "
           f"overhead {overhead:.2f}")
-    for cell in ("bias", "follower", "replica", "comparator"):
+    for cell in ("bias", "follower", "comparator"):
         print(f"{cell}: device area {device_area[cell]:.0f} um2, "
               f"estimate {device_area[cell] * overhead:.0f} um2")
 

@@ -183,15 +183,26 @@ the supply ramps in 10 us, rst_n is released at 12 us, and done rises at
 =============
 
 Once done is asserted, pd stays high and the replica, the comparator and the
-reference divider draw no current. While rst_n is low pd is also high, so the
-calibration circuits are off in reset. The filter, the follower and the bias
+reference divider are off. While rst_n is low pd is also high, so the
+calibration circuits are off in reset. The replica's supply current with pd
+high is given below (replica bench on the extracted replica, ivdd_pd_na).
+Leakage of its off devices sets it, so it rises steeply at the fast corner.
+
+==========================  ========
+Corner                      nA
+==========================  ========
+tt, 1.2 V, 27 C             4.2
+slow (ss, 1.08 V, -40 C)    0.4
+fast (ff, 1.32 V, 105 C)    161.7
+==========================  ========
+ The filter, the follower and the bias
 have no power-down and stay on, with the trim code held by the logic.
 
 7. Area
 =======
 
-The biquad core is drawn (section 9). The other blocks are not drawn yet, so
-their areas are estimates. Each is the sum of its gate, resistor and
+The biquad core and the replica are drawn (section 9). The other blocks are
+not drawn yet, so their areas are estimates. Each is the sum of its gate, resistor and
 capacitor areas, times the ratio of the drawn core's area to the same sum
 for the core (3.91). That ratio is high because of the core's dummy
 capacitor ring and its common-centroid pairs, so the estimates are on the
@@ -202,14 +213,14 @@ Block       Area (um2)   Source
 ==========  ===========  ============================================
 biquad      23 873       drawn, layout/biquad.py (``make layout``)
 bias        81 677       estimate; the 25 pF vbs filter dominates
-replica     69 462       estimate; CA, CB and CI dominate
+replica     69 996       drawn, layout/replica.py (``make layout``)
 comparator  1 085        estimate
 follower    329          estimate
 ==========  ===========  ============================================
 
 The estimates are printed by ``python3 doc/datasheet.py`` (``make
 datasheet``). The routed calibration logic takes 121 x 121 um with its power
-ring (section 10). The total is about 0.19 mm2, with 0.024 mm2 drawn.
+ring (section 10). The total is about 0.19 mm2, with 0.094 mm2 drawn.
 
 8. Untrimmed cutoff spread
 ==========================
@@ -265,6 +276,11 @@ folders of run A.
 .. figure:: biquad_layout.png
 
    The drawn biquad core, 156.4 x 152.6 um (``make layout``).
+
+.. figure:: replica_layout.png
+
+   The drawn replica with its divider and capacitor array, 256.3 x 273.1 um
+   (``make layout``).
 
 10. Calibration logic
 =====================

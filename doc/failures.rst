@@ -621,3 +621,47 @@ which the cells' tail (0.27 V at typical, 0.20 V at ff, 105 C) does not
 meet, and with the tail's match area this forced about 3 uA into each tail.
 VGS and VDSAT at the corners now come from sweeps at ff, 105 C and at ss,
 -40 C, taken at the currents that the calibration sets there.
+
+1.14 Drawn replica
+------------------
+
+**CB's node total lay 0.42% below CA's on the first drawing.** The balance
+bench gave -0.42% at tt (``signoff sim signoff/replica.toml balance
+--corner tt``) against +0.003% on the schematic. out_a takes the odd
+top-plate channels, five of nine, and both channels that border the dummy
+ring, so its wiring carried 237 fF to vss against 190 fF for out_b in the
+extraction. Lines of out_b TopMetal1 were added outside the ring to trim
+CB's wiring to CA's. Three attempts were made.
+
+1. One 250 um line above the top ring row: -0.17%.
+2. A second line beside the first, 170 um: -0.14%. The first line shields
+   it, so it added about 4 fF. Not kept.
+3. The 250 um line above the ring and a 140 um line below it: -0.038% at
+   tt, -0.022% at slow and -0.047% at fast (balance bench). Kept.
+
+**The extracted replica lowered the decision by 2.0 mV at tt.** With CA,
+CB, CI and CIB as units of C1 and without the estimated wire loads, the
+replica bench's node total rose from 11.95 to 12.02 pF on the schematic
+and to 12.51 pF on the extraction, and decision_mv fell from 1.01 to 0.09
+and -1.00 mV with CI still on top (``signoff sim
+signoff/namur_lowpass.toml replica --corner tt``). The CI switch was moved
+to a tap of its own on the string, 704 units (0.78 mV) and then 702 units
+(1.03 mV, 1.02 mV once the cell's input tracks had moved), which restores
+the decision of the centred design at the same tail current. The step is
+now 65.3 units (step_mv 81.38 mV at tt).
+
+**The replica bench could not reach the pair on the extraction.** The deck
+altered the threshold of xrep.xgm.xm1 for its offset trial, and the
+extraction renumbers devices and splits XM1 into two fingers, so ngspice
+stopped with "no such device". benches/replica.py now runs the deck, finds
+every finger of XM1 (gate on gp, between d1 and cs) in the netlist, and
+alters each of them.
+
+**The offset case moved further on the extraction.** The 5 mV offset trial
+gives offset_shift_pct of -0.43% at tt, -0.74% at slow and -0.31% at fast
+on the extracted replica, against -0.15% at tt on the schematic of the same
+design (replica bench, ``--schematic``). The out track had coupled 13.5 fF
+into gp and none into gn, so the cell's inputs were moved to the lowest
+tracks, side by side between vdd and vss. The figure stayed at -0.43% at
+tt, so that coupling was not the cause. The cause is not found, and the
+open item replica_offset_case in signoff/pending carries these figures.
