@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import pya
 
 from drawing import LAYERS, Drawing, um
-from gm_cell import CELL_W, TAIL_L, TIE_H, TOP_TIE_Y, gm_cell
+from gm_cell import CELL_W, PAIR_X, TAIL_L, TIE_H, TOP_TIE_Y, gm_cell, pair_pitch
 
 # ----------------------------------------------------------------------------
 # Sizes (um), as in cells/replica.spice
@@ -58,13 +58,12 @@ gm = gm_cell(d, 0.0)
 # gm_cell() ties the tail switch's gate to vdd, as the core needs. Here the
 # switch follows en, so the via stack onto the vdd line is taken out again
 # and the Metal3 strap goes on up to the channel.
-switch_x, switch_y = gm["vdd_switch"]
+switch_x = gm["vdd_switch"][0]
 vdd_y = gm["vdd_y"]
 for name in ("Via1", "Via2", "Metal2"):
     layer = d.layout.layer(*LAYERS[name])
     probe = pya.DBox(switch_x - 0.3, vdd_y - 0.3, switch_x + 0.3, vdd_y + 0.3)
-    doomed = [shape for shape in d.top.shapes(layer).each_overlapping(probe)]
-    for shape in doomed:
+    for shape in list(d.top.shapes(layer).each_overlapping(probe)):
         d.top.shapes(layer).erase(shape)
 d.wire("Metal3", switch_x, vdd_y, switch_x, CHANNEL_Y - 1.0)
 d.via(3, switch_x, CHANNEL_Y - 1.0)
@@ -78,7 +77,7 @@ lanes.append(("out", "Metal4", gm["out_x"], CHANNEL_Y - 1.0))
 # inputs: gp on the A gates, gn on the B gates
 d.stack(gm["inp"][0], gm["inp"][1], 2, 4)
 lanes.append(("gp", "Metal4", *gm["inp"]))
-gn_x = gm["inn"][0] + 6.38
+gn_x = gm["inn"][0] + pair_pitch
 d.stack(gn_x, gm["inn_y"], 2, 4)
 lanes.append(("gn", "Metal4", gn_x, gm["inn_y"]))
 
@@ -86,7 +85,7 @@ lanes.append(("gn", "Metal4", gn_x, gm["inn_y"]))
 d.box("Metal1", gm["vdd_x"][0], vdd_y - 0.3, gm["vdd_x"][1], vdd_y + 0.3)
 d.stack(gm["vdd_x"][1] - 5.0, vdd_y, 1, 4)
 lanes.append(("vdd", "Metal4", gm["vdd_x"][1] - 5.0, vdd_y))
-tail_gate = 7.18 + 0.34 + TAIL_L / 2
+tail_gate = PAIR_X + 0.34 + TAIL_L / 2
 d.wire("Metal2", tail_gate, gm["vbn_y"], tail_gate + TAIL_L + 0.38, gm["vbn_y"])
 d.label("Metal2", "vbn", tail_gate, gm["vbn_y"])
 
