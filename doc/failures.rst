@@ -637,7 +637,9 @@ CB's wiring to CA's. Three attempts were made.
 2. A second line beside the first, 170 um: -0.14%. The first line shields
    it, so it added about 4 fF. Not kept.
 3. The 250 um line above the ring and a 140 um line below it: -0.038% at
-   tt, -0.022% at slow and -0.047% at fast (balance bench). Kept.
+   tt, -0.022% at slow and -0.047% at fast (balance bench). Kept. With the
+   cell's input tracks moved (below) the figures are -0.034%, -0.014% and
+   -0.045% (``signoff run signoff/replica.toml``).
 
 **The extracted replica lowered the decision by 2.0 mV at tt.** With CA,
 CB, CI and CIB as units of C1 and without the estimated wire loads, the
