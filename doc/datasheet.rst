@@ -184,9 +184,12 @@ the supply ramps in 10 us, rst_n is released at 12 us, and done rises at
 
 Once done is asserted, pd stays high and the replica, the comparator and the
 reference divider are off. While rst_n is low pd is also high, so the
-calibration circuits are off in reset. The replica's supply current with pd
-high is given below (replica bench on the extracted replica, ivdd_pd_na).
-Leakage of its off devices sets it, so it rises steeply at the fast corner.
+calibration circuits are off in reset. The filter, the follower and the bias
+have no power-down and stay on, with the trim code held by the logic.
+
+The replica's supply current with pd high is given below (ivdd_pd_na of
+``signoff sim signoff/namur_lowpass.toml replica --corner C``, extracted
+replica). It rises steeply at the fast corner.
 
 ==========================  ========
 Corner                      nA
@@ -195,8 +198,6 @@ tt, 1.2 V, 27 C             4.2
 slow (ss, 1.08 V, -40 C)    0.4
 fast (ff, 1.32 V, 105 C)    161.7
 ==========================  ========
- The filter, the follower and the bias
-have no power-down and stay on, with the trim code held by the logic.
 
 7. Area
 =======
