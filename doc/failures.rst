@@ -650,7 +650,37 @@ signoff/namur_lowpass.toml replica --corner tt``). The CI switch was moved
 to a tap of its own on the string, 704 units (0.78 mV) and then 702 units
 (1.03 mV, 1.02 mV once the cell's input tracks had moved), which restores
 the decision of the centred design at the same tail current. The step is
-now 65.3 units (step_mv 81.38 mV at tt).
+now 65.3 units (step_mv 81.38 mV at tt). The whole bench at tt (``signoff
+sim signoff/namur_lowpass.toml whole --corner tt -j 2``, extracted core and
+replica) gave the following codes, so fc_cal at tt stays at 0.70%.
+
+=======================  ====  =====  ======  ======
+point                    code  ideal  fc kHz  error %
+=======================  ====  =====  ======  ======
+27 C, 1.2 V              14    14     496.5   0.70
+-40 C, 1.08 V            16    15     513.4   2.69
+-40 C, 1.32 V            13    14     491.6   1.67
+105 C, 1.08 V            16    15     509.6   1.92
+105 C, 1.32 V            --    --     --      --
+=======================  ====  =====  ======  ======
+
+The 105 C, 1.32 V point ran past the bench's 20 minutes and gave no figure.
+Against the schematic replica the -40 C, 1.08 V point moved from code 14 to
+16 and its error from 1.68 to 2.69%, within fc_cal_range's 4% but past the
+stretch row's 2%. The open item replica_tracking carries these figures.
+Slow and fast were not run with the drawn replica here.
+
+**The calibration transient runs four times longer with the drawn
+replica.** The tt calibration of the whole bench took about 17 minutes of
+CPU with the extracted replica, and the same deck with the replica's
+schematic in its place took 260 s (ngspice on the run folder's own deck,
+one thread). The extraction holds 7363 coupling and ground capacitors in
+the replica, 5544 of them under 0.1 fF, most between the divider's inner
+nodes. With those under 0.1 fF taken out of the run folder's netlist the
+same deck took 337 s and set the same code, 14 with the half cell, as the
+full extraction and the schematic. The whole and frozen benches now have 40
+minutes a point. The extraction itself is not thinned, so the CI time of
+the whole-circuit benches rises with the drawn replica.
 
 **The replica bench could not reach the pair on the extraction.** The deck
 altered the threshold of xrep.xgm.xm1 for its offset trial, and the
