@@ -143,12 +143,14 @@ make test
 
 `make test` runs pytest on the measurement, sizing, device-range, rule,
 mismatch, model-fitting, flow-report and datasheet code and on the compiled
-model, draws the core and runs the project's own layout rules on it
-(`make rules`), then `signoff run signoff/namur_lowpass.toml` and
-`signoff run signoff/biquad.toml` and `signoff run signoff/replica.toml`,
-then the block benches at the three corners
-(`make blocks`), which print every saturation margin. Both sign-off runs end
-in `SIGNOFF PASS`. The project's own open items in signoff/pending (the
+model, draws the core and the replica and runs the project's own layout
+rules on them (`make rules`), then `signoff run` on
+signoff/namur_lowpass.toml, signoff/biquad.toml and signoff/replica.toml,
+then the block benches at the three corners (`make blocks`), which print
+every saturation margin. The biquad's and the replica's sign-off runs end in
+`SIGNOFF PASS`. The whole run of signoff/namur_lowpass.toml has not been
+repeated since the replica was drawn, and its calibration benches now take
+about four times longer (doc/failures.rst, drawn replica). The project's own open items in signoff/pending (the
 replica's tracking and offset case, the comparator's kickback and the
 saturation margins of the diodes and of the tail at one crossing) judge no
 row of the specification, and each has three recorded attempts. Other
