@@ -105,12 +105,13 @@ flow: venv
 	$(PYTHON) flow/sar_flow.py
 
 # drawn blocks and their pictures
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/biquad.py \
-		-rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/comparator.py \
-		-rd out=build/gds/comparator.gds -rd png=doc/comparator_layout.png
+	$(KLAYOUT) -r layout/biquad.py -rd out=build/gds/biquad.gds -rd png=doc/biquad_layout.png
+	$(KLAYOUT) -r layout/replica.py -rd out=build/gds/replica.gds -rd png=doc/replica_layout.png
+	$(KLAYOUT) -r layout/comparator.py -rd out=build/gds/comparator.gds -rd png=doc/comparator_layout.png
 
 # datasheet curves from the whole, frozen and noise benches at the corners
 # Outside CI. Each run writes build/datasheet/BENCH-CORNER.
@@ -130,6 +131,7 @@ datasheet-%:
 rules: venv layout
 	$(PYTHON) layout/rules.py build/gds/biquad.gds
 	$(PYTHON) layout/rules.py build/gds/comparator.gds
+	$(PYTHON) layout/rules.py build/gds/replica.gds
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -138,6 +140,7 @@ signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/biquad.toml
 	signoff run signoff/comparator.toml
+	signoff run signoff/replica.toml
 
 test: pytest rules signoff
 
