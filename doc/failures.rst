@@ -661,10 +661,11 @@ point                    code  ideal  fc kHz  error %
 -40 C, 1.08 V            16    15     513.4   2.69
 -40 C, 1.32 V            13    14     491.6   1.67
 105 C, 1.08 V            16    15     509.6   1.92
-105 C, 1.32 V            --    --     --      --
+105 C, 1.32 V            13    14     488.1   2.39
 =======================  ====  =====  ======  ======
 
-The 105 C, 1.32 V point ran past the bench's 20 minutes and gave no figure.
+The 105 C, 1.32 V point ran past the bench's 20 minutes, and its figures
+come from a run of its own with 40 minutes (``--at temp=105 --at vdd=1.32``).
 Against the schematic replica the -40 C, 1.08 V point moved from code 14 to
 16 and its error from 1.68 to 2.69%, within fc_cal_range's 4% but past the
 stretch row's 2%. The open item replica_tracking carries these figures.
