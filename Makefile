@@ -7,6 +7,7 @@ CONFIG  := signoff/namur_lowpass.toml
 CORNER  ?= tt
 TEMP    ?=
 BLOCKS  := gm_cell biquad follower bias_dc replica comparator comparator_margins
+MARGINS := gm_cell biquad follower bias_dc replica comparator_margins
 BENCH   ?= whole frozen noise thd ac model startup sar_tb $(BLOCKS)
 CROSSINGS := ss_hot ff_hot_low ff_cold ss_bcs ff_wcs ff_wcs_low
 SHORTEST  := $(BLOCKS) startup bias_loop
@@ -16,7 +17,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP),)
 # The benches that signoff starts as python3 find the environment's first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv size sim cal test pytest signoff blocks crossings clean layout rules datasheet flow model records
+.PHONY: venv size sim cal test pytest signoff blocks crossings clean layout extracted rules datasheet flow model records
 
 # Python environment
 # A system Python may refuse installs of its own (PEP 668), so the packages
@@ -33,17 +34,17 @@ size: venv
 	$(PYTHON) sizing/size.py --build build/sizing
 
 # one bench or all of them at one corner
-sim: venv
+sim: venv extracted
 	@for bench in $(BENCH); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || exit 1; \
 	done
 
 # calibration of the whole circuit at typical
-cal: venv
+cal: venv extracted
 	signoff sim $(CONFIG) whole --corner tt
 
 # model bench at one corner: block parameters, model AC against transistor AC
-model: venv
+model: venv extracted
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # long records from the model at the three corners, outside CI
@@ -52,7 +53,7 @@ RECORDS := cutoff thd noise calibration
 
 records: $(addprefix model-,$(RECORDS))
 
-model-%: venv
+model-%: venv extracted
 	@mkdir -p doc/records
 	@for corner in tt slow fast; do \
 		signoff sim benches/records.toml model_$* --corner $$corner \
@@ -69,7 +70,7 @@ BLOCK_RUNS := $(foreach corner,tt slow fast,$(addsuffix -$(corner),$(addprefix b
 
 blocks: venv
 	@$(MAKE) --no-print-directory -j4 $(BLOCK_RUNS)
-	@$(PYTHON) benches/block_table.py build/blocks $(BLOCKS)
+	@$(PYTHON) benches/block_table.py build/blocks $(MARGINS)
 
 block-%:
 	@signoff sim $(CONFIG) $(patsubst %-$(lastword $(subst -, ,$*)),%,$*) \
@@ -84,7 +85,7 @@ crossing_at = $(shell python3 -c 'import tomllib; \
 	corner = {c["name"]: c for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]}["$(1)"]; \
 	print("--at temp=%s --at vdd=%s" % (corner["temp"], corner["vdd"]))')
 
-crossings: venv $(addprefix crossing-,$(CROSSINGS))
+crossings: venv extracted $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
 	@test -n "$(call crossing_at,$*)" || { echo "$*: no such corner in benches/crossings.toml"; exit 1; }
@@ -113,11 +114,19 @@ layout:
 	$(KLAYOUT) -r layout/replica.py -rd out=build/gds/replica.gds -rd png=doc/replica_layout.png
 	$(KLAYOUT) -r layout/comparator.py -rd out=build/gds/comparator.gds -rd png=doc/comparator_layout.png
 
+# replica extraction for the whole-circuit benches
+# Magic's couplings under 0.1 fF between the divider's inner nets go to
+# ground, because they slow each calibration transient about four times.
+extracted: venv layout
+	@mkdir -p build/extracted
+	signoff extract signoff/replica.toml replica
+	$(PYTHON) layout/ground_couplings.py build/extracted/replica.spice build/extracted/replica_grounded.spice
+
 # datasheet curves from the whole, frozen and noise benches at the corners
 # Outside CI. Each run writes build/datasheet/BENCH-CORNER.
 DATASHEET_RUNS := $(foreach bench,whole frozen noise,$(addprefix datasheet-$(bench)-,tt slow fast))
 
-datasheet: venv layout
+datasheet: venv extracted
 	@$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS)
 	$(PYTHON) doc/datasheet.py build/datasheet
 
@@ -136,7 +145,7 @@ rules: venv layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv layout
+signoff: venv extracted
 	signoff run $(CONFIG)
 	signoff run signoff/biquad.toml
 	signoff run signoff/comparator.toml

@@ -186,32 +186,36 @@ the supply ramps in 10 us, rst_n is released at 12 us, and done rises at
 6. Power-down
 =============
 
-Once done is asserted, pd stays high and the replica, the comparator and the
-reference divider are off. While rst_n is low pd is also high, so the
-calibration circuits are off in reset. The filter, the follower and the bias
+Once done is asserted, pd stays high and the replica and the reference
+divider are switched off. While rst_n is low pd is also high, so the
+calibration circuits are off in reset. The comparator has no power-down of
+its own and rests with its strobe low. The filter, the follower and the bias
 have no power-down and stay on, with the trim code held by the logic.
 
-The replica's supply current with pd high is given below (ivdd_pd_na of
-``signoff sim signoff/namur_lowpass.toml replica --corner C``, extracted
-replica). It rises steeply at the fast corner.
+The calibration circuits are not free of current once off. Their leakage is
+given below at each corner, and it is not lowered. The replica and divider
+figure is ivdd_pd_na of ``signoff sim signoff/namur_lowpass.toml replica
+--corner C`` and the comparator figure is istatic_na of ``signoff sim
+signoff/namur_lowpass.toml comparator --corner C``, both on the extracted
+blocks. At fast the replica's leakage is 1.2% of the idle current.
 
-==========================  ========
-Corner                      nA
-==========================  ========
-tt, 1.2 V, 27 C             4.2
-slow (ss, 1.08 V, -40 C)    0.4
-fast (ff, 1.32 V, 105 C)    161.7
-==========================  ========
+==========================  ===================  ==================
+Corner                      Replica, divider nA  Comparator nA
+==========================  ===================  ==================
+tt, 1.2 V, 27 C             4.2                  5.0
+slow (ss, 1.08 V, -40 C)    0.4                  3.2
+fast (ff, 1.32 V, 105 C)    161.7                36
+==========================  ===================  ==================
 
 7. Area
 =======
 
-The biquad core, the replica and the comparator are drawn (section 9). The bias and the follower are
-not drawn yet, so their areas are estimates. Each is the sum of its gate, resistor and
-capacitor areas, times the ratio of the drawn core's area to the same sum
-for the core (3.91). That ratio is high because of the core's dummy
-capacitor ring and its common-centroid pairs, so the estimates are on the
-large side for blocks dominated by capacitors.
+The biquad core, the replica and the comparator are drawn (section 9). The
+bias and the follower are not drawn yet, so their areas are estimates. Each
+is the sum of its gate, resistor and capacitor areas, times the ratio of the
+drawn core's area to the same sum for the core (3.91). That ratio is high
+because of the core's dummy capacitor ring and its common-centroid pairs, so
+the estimates are on the large side for blocks dominated by capacitors.
 
 ==========  ===========  ============================================
 Block       Area (um2)   Source

@@ -7,9 +7,13 @@ namur_lowpass design review findings
 
 The architecture was reviewed before design work by hand calculation against
 the specification and the kit's model files, and a second time by reading the
-plan and the specification. The table lists each fault that held, how severe
-it was, the fix in the design, and the bench or run that covers it. Rows
-marked pending name a part that is not built yet; signoff/pending lists them.
+plan and the specification. A third round read the landed design's netlists,
+decks and run logs, and the plan for drawing every block and for the
+fourth-order version (R19 to R28). The table lists each fault that held, how
+severe it was, the fix in the design, and the bench or run that covers it.
+Rows marked pending name a part that is not built yet, and signoff/pending
+lists them. R25 and R26 concern the fourth-order version and are entered
+with it.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +222,29 @@ marked pending name a part that is not built yet; signoff/pending lists them.
      - ``model`` at every corner (row model_fc), which prints the
        exponents and each point; tests/test_model.py and
        tests/test_model_fit.py for the law.
+   * - R20
+     - The datasheet said the replica, the comparator and the divider draw
+       no current with pd high, and the replica bench read 162 nA at fast
+       (4.3 nA at tt).
+     - low, a wrong statement
+     - The datasheet's power-down section gives the leakage at every corner
+       and says that it is not lowered: 4.2, 0.4 and 161.7 nA for the
+       replica and divider, 5.0, 3.2 and 36 nA for the comparator with its
+       strobe low, at tt, slow and fast on the extracted blocks.
+     - ``replica`` (ivdd_pd_na) and ``comparator`` (istatic_na) at every
+       corner.
+   * - R21
+     - On a Python that refuses installs into the system (PEP 668), such as
+       the machine's /usr/bin/python3, the set-up's pip install stopped with
+       externally-managed-environment.
+     - breaks the first command for a new user
+     - ``make venv`` makes .venv with ``python3 -m venv`` from
+       requirements.txt, every make target puts it first on the PATH, and
+       .ci/run calls it (installing python3-venv where Debian leaves it
+       out). With /usr/bin/python3 (3.13.5) first on the PATH, ``make venv``
+       and ``make pytest`` ran on a fresh clone.
+     - .ci/run on a fresh clone with an empty HOME and the system Python
+       first on the PATH (README, section 1).
    * - R22
      - M5 sensed vsr, which waits for CF to charge, so M6 held the core at
        twice its current until release. bias_startup read 28.8 us at slow
@@ -229,3 +256,42 @@ marked pending name a part that is not built yet; signoff/pending lists them.
        crossings, inside the 22.5 us aimed at.
      - ``startup`` at every corner (row bias_startup) and at the crossings
        (``make crossings``).
+   * - R23
+     - CA and CB were four 41.92 um plates each against C1's 11.21 um units,
+       so CA/C1 was no unit count and the perimeter shares differed (0.25%
+       against 0.95% in the kit's model).
+     - erodes margin once drawn
+     - CA, CB, CI and CIB are 56, 56, 6 and 6 units of the core's cap_cmim
+       in one array with a dummy ring, so CA with CI is twice C1's 31 units.
+       CI's far plate moved to a tap at 702 units, re-centred on the
+       extracted replica at tt. cb_ca_pct reads -0.034%, -0.014% and
+       -0.045% at tt, slow and fast (limit 0.5%).
+     - ``balance`` in signoff/replica.toml (row replica_balance) and
+       ``whole`` on the extracted replica and core (fc_cal).
+   * - R24
+     - fc_mismatch was labelled schematic, but gm1 came from the extracted
+       core in every sample.
+     - low
+     - The README names the source of each part. gm1 is taken from the
+       extracted core, the replica's cell from the extracted replica and
+       the comparator from its extraction, with the bias and the follower
+       on their schematics.
+     - ``mismatch``, whose run folders hold the netlist (cells.spice).
+   * - R27
+     - The CI budget was inconsistent, with 130 CPU minutes in 1240 s and
+       more drawn blocks and long transients to come.
+     - CI would miss its aim
+     - CI aims at 30 minutes on 8 cores and 180 CPU minutes. ``make
+       blocks`` left ``make test`` and is a recorded target. The extracted
+       replica's couplings under 0.1 fF between the divider's inner nets
+       are moved to ground (layout/ground_couplings.py), because they made
+       each calibration transient about four times longer.
+     - The fresh-clone CI figures in the README (section 1).
+   * - R28
+     - 0.5 LSB of DNL let the rounding reach 0.75 LSB, looser than the
+       cutoff budget.
+     - a row that would not guard its budget
+     - The specification's limit is 0.4 LSB (bias_dac_dnl in
+       signoff/bias.limits.toml). The bias is not drawn yet, so the row
+       stands on signoff/pending as not built.
+     - ``dac`` in signoff/bias.toml, once the bias is drawn (pending).

@@ -777,9 +777,18 @@ one thread). The extraction holds 7363 coupling and ground capacitors in
 the replica, 5544 of them under 0.1 fF, most between the divider's inner
 nodes. With those under 0.1 fF taken out of the run folder's netlist the
 same deck took 337 s and set the same code, 14 with the half cell, as the
-full extraction and the schematic. The whole and frozen benches now have 40
-minutes a point. The extraction itself is not thinned, so the CI time of
-the whole-circuit benches rises with the drawn replica.
+full extraction and the schematic. The whole and frozen benches were given
+40 minutes a point. On the first 30 us of the tt, 105 C, 1.32 V calibration
+deck the full extraction took 183 s, the same with ngspice's KLU solver 99
+s, and with the couplings under 0.1 fF moved to ground at both ends 80 s
+(76 s with KLU as well). Fix: signoff/namur_lowpass.toml now simulates the
+replica from Magic's extraction with the 4837 couplings under 0.1 fF
+between two unlabelled nets (the divider's inner nodes) moved to ground, so
+every net keeps its total capacitance (``make extracted``,
+layout/ground_couplings.py). The replica bench at tt reads decision_mv
+0.748 against 0.764 on the full extraction, with ca_pf 12.607 and cb_ca_pct
+-0.0067% on both. signoff/replica.toml still signs the replica off on the
+full extraction.
 
 **The replica bench could not reach the pair on the extraction.** The deck
 altered the threshold of xrep.xgm.xm1 for its offset trial, and the
