@@ -17,7 +17,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP),)
 # The benches that signoff starts as python3 find the environment's first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv size sim cal test pytest signoff blocks crossings clean layout extracted rules datasheet flow model records
+.PHONY: venv size sim cal test pytest signoff blocks crossings clean layout rules datasheet flow model records
 
 # Python environment
 # A system Python may refuse installs of its own (PEP 668), so the packages
@@ -34,17 +34,17 @@ size: venv
 	$(PYTHON) sizing/size.py --build build/sizing
 
 # one bench or all of them at one corner
-sim: venv extracted
+sim: venv
 	@for bench in $(BENCH); do \
 		signoff sim $(CONFIG) $$bench --corner $(CORNER) $(AT) || exit 1; \
 	done
 
 # calibration of the whole circuit at typical
-cal: venv extracted
+cal: venv
 	signoff sim $(CONFIG) whole --corner tt
 
 # model bench at one corner: block parameters, model AC against transistor AC
-model: venv extracted
+model: venv
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # long records from the model at the three corners, outside CI
@@ -53,7 +53,7 @@ RECORDS := cutoff thd noise calibration
 
 records: $(addprefix model-,$(RECORDS))
 
-model-%: venv extracted
+model-%: venv
 	@mkdir -p doc/records
 	@for corner in tt slow fast; do \
 		signoff sim benches/records.toml model_$* --corner $$corner \
@@ -85,7 +85,7 @@ crossing_at = $(shell python3 -c 'import tomllib; \
 	corner = {c["name"]: c for c in tomllib.load(open("benches/crossings.toml", "rb"))["corner"]}["$(1)"]; \
 	print("--at temp=%s --at vdd=%s" % (corner["temp"], corner["vdd"]))')
 
-crossings: venv extracted $(addprefix crossing-,$(CROSSINGS))
+crossings: venv $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%:
 	@test -n "$(call crossing_at,$*)" || { echo "$*: no such corner in benches/crossings.toml"; exit 1; }
@@ -114,19 +114,11 @@ layout:
 	$(KLAYOUT) -r layout/replica.py -rd out=build/gds/replica.gds -rd png=doc/replica_layout.png
 	$(KLAYOUT) -r layout/comparator.py -rd out=build/gds/comparator.gds -rd png=doc/comparator_layout.png
 
-# replica extraction for the whole-circuit benches
-# Magic's couplings under 0.1 fF between the divider's inner nets go to
-# ground, because they slow each calibration transient about four times.
-extracted: venv layout
-	@mkdir -p build/extracted
-	signoff extract signoff/replica.toml replica
-	$(PYTHON) layout/ground_couplings.py build/extracted/replica.spice build/extracted/replica_grounded.spice
-
 # datasheet curves from the whole, frozen and noise benches at the corners
 # Outside CI. Each run writes build/datasheet/BENCH-CORNER.
 DATASHEET_RUNS := $(foreach bench,whole frozen noise,$(addprefix datasheet-$(bench)-,tt slow fast))
 
-datasheet: venv extracted
+datasheet: venv layout
 	@$(MAKE) --no-print-directory -j3 $(DATASHEET_RUNS)
 	$(PYTHON) doc/datasheet.py build/datasheet
 
@@ -145,7 +137,7 @@ rules: venv layout
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv extracted
+signoff: venv layout
 	signoff run $(CONFIG)
 	signoff run signoff/biquad.toml
 	signoff run signoff/comparator.toml

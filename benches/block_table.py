@@ -13,10 +13,16 @@ from pathlib import Path
 CORNERS = ("tt", "slow", "fast")
 MARGIN = re.compile(r"^((?:sat|vdsat)_margin_[a-z0-9_]+)\s*=\s*(\S+)\s*$", re.M)
 
+# The replica and comparator benches print VDS - VDSAT per device without the
+# 4 U_T and their worst less 4 U_T as one figure (the comparator's tail is a
+# switch and stays out of it), so that figure stands for them.
+WORST = re.compile(r"^(vdsat_worst_over_4ut)\s*=\s*(\S+)\s*$", re.M)
+
 
 def margins(log):
+    text = log.read_text()
     found = {}
-    for name, value in MARGIN.findall(log.read_text()):
+    for name, value in WORST.findall(text) or MARGIN.findall(text):
         try:
             found[name] = float(value)
         except ValueError:
@@ -27,6 +33,8 @@ def margins(log):
 
 
 def device(name):
+    if name == "vdsat_worst_over_4ut":
+        return "worst"
     return re.sub(r"^(?:sat|vdsat)_margin_", "", name)
 
 
@@ -37,9 +45,11 @@ def main(root, blocks):
         cells = []
         short = []
         for corner in CORNERS:
-            logs = sorted(Path(root, f"{block}-{corner}", "spec").glob(f"*/{corner}/run.log"))
+            # a deck leaves run.log, a command bench command.log
+            folder = Path(root, f"{block}-{corner}", "spec")
+            logs = sorted(folder.glob(f"*/{corner}/run.log")) or sorted(folder.glob(f"*/{corner}/command.log"))
             if len(logs) != 1:
-                raise SystemExit(f"{root}/{block}-{corner}: expected one run.log, found {len(logs)}")
+                raise SystemExit(f"{root}/{block}-{corner}: expected one run.log or command.log, found {len(logs)}")
             found = margins(logs[0])
             least = min(found, key=found.get)
             cells.append(f"{found[least] * 1e3:.0f} mV ({device(least)})")

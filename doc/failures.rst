@@ -528,7 +528,9 @@ input pair's charge. Four attempts were made.
    1.2 V (``--at temp=27 --at vdd=1.2``) still sets code 14, with
    fc_err_pct at 0.70%. Its other corners were not run.
 
-The kickback row's figures are now those of attempt 4 on the extraction.
+Attempt 4 is kept. With the kickback under 0.13 mV at tt, slow and fast on
+the extraction, comparator_kickback is off signoff/pending. The figure is
+judged by no row and is read from the ``comparator`` bench.
 
 **The comparator bench could not run on the extraction.** It read the pair's
 VDS and VDSAT and shifted device thresholds by instance name, and the
@@ -782,12 +784,21 @@ full extraction and the schematic. The whole and frozen benches were given
 deck the full extraction took 183 s, the same with ngspice's KLU solver 99
 s, and with the couplings under 0.1 fF moved to ground at both ends 80 s
 (76 s with KLU as well). Fix: signoff/namur_lowpass.toml now simulates the
-replica from Magic's extraction with the 4837 couplings under 0.1 fF
-between two unlabelled nets (the divider's inner nodes) moved to ground, so
-every net keeps its total capacitance (``make extracted``,
-layout/ground_couplings.py). The replica bench at tt reads decision_mv
-0.748 against 0.764 on the full extraction, with ca_pf 12.607 and cb_ca_pct
--0.0067% on both. signoff/replica.toml still signs the replica off on the
+replica from Magic's extraction with its 5538 couplings under 0.1 fF moved
+to ground at both nets, so that every net keeps its total capacitance, and
+the capacitors between each pair of nets summed into one, 1826 in all
+(``make extracted``, layout/ground_couplings.py). Summing changes nothing
+electrical but spares ngspice a truncation-error check on each of the
+12902 capacitors that grounding alone leaves. The first sign-off run, with
+only the couplings between two inner divider nets grounded and nothing
+summed, still took about twice the schematic's time for each calibration.
+On the same 30 us deck, run three or four at a time beside that sign-off
+run, ngspice took 51 to 52 s of CPU with the schematic replica, 81 to 85 s
+with the inner couplings grounded, 71 s with those summed as well, 60 s with
+every coupling under 0.1 fF grounded and summed (kept), and 53 s with KLU
+on top (not used). The replica bench at tt reads decision_mv 0.741 against
+0.764 on the full extraction, with ca_pf 12.607 on both and cb_ca_pct
+-0.0065% against -0.0067%. signoff/replica.toml still signs the replica off on the
 full extraction.
 
 **The replica bench could not reach the pair on the extraction.** The deck

@@ -99,9 +99,11 @@ doc/design_review.rst.
 
 `make -j6 crossings` runs each block's shortest bench and the whole bench at
 the corners that the specification's ranges allow beyond the three above,
-outside CI, on the schematic blocks with the extracted core in the whole
-bench (benches/crossings.toml). Each corner writes build/crossings/CORNER.log.
-The last run gave the following figures.
+outside CI (benches/crossings.toml). Each corner writes
+build/crossings/CORNER.log. The whole-bench figures below are from the last
+full run, made before the replica and the comparator were drawn, with the
+extracted core and every other block on its schematic. The crossings have
+not been run again on the drawn replica and comparator.
 
 | corner | code (ideal) | spare low, high | fc_err_pct | reject_db | result |
 |---|---|---|---|---|---|
@@ -164,6 +166,7 @@ targets are listed below.
 | `make cal` | the whole bench at tt |
 | `make flow` | the calibration logic through the stock OpenROAD flow (section 4) |
 | `make layout` | draws the biquad core, the replica and the comparator into build/gds/ and writes their pictures in doc/ |
+| `make extracted` | Magic's extraction of the replica with its couplings under 0.1 fF moved to ground and parallel capacitors summed, for the whole-circuit benches (section 3) |
 | `make rules` | LU.b and the wide-metal spacing rules measured on each drawn block by layout/rules.py |
 | `make blocks` | the block benches at tt, slow and fast, four at a time, then the table of section 1.2, outside CI |
 | `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
@@ -202,8 +205,22 @@ boundary. The switches and gates stand in one row of NMOS and one of PMOS
 beside the gm cell, and each terminal rises on its own Metal2 or Metal4
 lane to a Metal3 track of its net. The replica measures 256.3 by 273.1 um.
 signoff/replica.toml runs DRC, LVS and the `balance` bench (CB's node total
-against CA's) on its extraction, and signoff/namur_lowpass.toml takes the
-extracted replica into every whole-circuit bench.
+against CA's) on Magic's full extraction, with the planted fault
+replica_ci_plate_shorted (CI's bottom plate drawn whole, caught by LVS).
+cb_ca_pct reads -0.034%, -0.014% and -0.045% at tt, slow and fast (limit
+0.5%, `signoff run signoff/replica.toml`).
+
+signoff/namur_lowpass.toml takes the extracted replica into every
+whole-circuit bench through `make extracted`. Magic's netlist of the replica
+holds 7363 capacitors, 5538 of them couplings under 0.1 fF, most between the
+divider's inner nets, and with those in place each calibration transient ran
+about four times longer. layout/ground_couplings.py moves each of those
+couplings to ground at both of its nets, so that every net keeps its total
+capacitance, and then sums the capacitors between each pair of nets into
+one, which leaves 1826. signoff takes the result as the project's own
+extraction after matching it to the schematic. On the replica bench at tt
+the decision moves by 0.022 mV (0.741 against 0.764 mV) and ca_pf and
+cb_ca_pct do not move (doc/failures.rst, section 1.14).
 
 ![drawn replica](doc/replica_layout.png)
 
