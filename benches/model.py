@@ -160,15 +160,14 @@ def dac_parameters(corner):
 # ----------------------------------------------------------------------------
 # gm cell: gm, mirror pole, output conductance and noise against tail current
 # ----------------------------------------------------------------------------
-def cell_deck(corner, currents, noise_current):
+def cell_circuit(corner, current):
     """One gm cell fed from an ideal current into a copy of the tail, inputs
     through 1 kOhm, output held at the common mode."""
-    lines = [
-        header(corner, "gm cell against tail current"),
+    return [
         f"vdd vdd 0 dc {corner.vdd:g}",
         f"vdf vdf 0 dc {corner.vdd:g}",
         "vcell vcell vdd dc 0",
-        f"ib vdf vbn dc {currents[0]:g}",
+        f"ib vdf vbn dc {current:g}",
         "xsw vbn vdf tb 0 sg13_lv_nmos w=1u l=0.5u",
         "xtla tb vbn tb_s 0 sg13_lv_nmos w=10u l=4u",
         "xtlb tb_s vbn 0 0 sg13_lv_nmos w=10u l=4u",
@@ -178,6 +177,14 @@ def cell_deck(corner, currents, noise_current):
         "rn sn inn 1k noisy=0",
         "xdut inp inn out vbn vcell vcell 0 gm_cell",
         f"vo out 0 dc {corner.vcm:g} ac 0",
+    ]
+
+
+def cell_deck(corner, currents, noise_current):
+    """The gm cell of cell_circuit at each tail current, with its noise."""
+    lines = [
+        header(corner, "gm cell against tail current"),
+        *cell_circuit(corner, currents[0]),
         "hsense sense 0 vo 1e6",
         "",
         ".control",
@@ -283,22 +290,10 @@ def tail_temperature_deck(corner, temps):
 
 
 def cell_temperature_deck(corner, currents, temps):
-    """gm cell of cell_deck at each temperature and tail current."""
+    """The gm cell of cell_circuit at each temperature and tail current."""
     lines = [
         header(corner, "gm cell over temperature"),
-        f"vdd vdd 0 dc {corner.vdd:g}",
-        f"vdf vdf 0 dc {corner.vdd:g}",
-        "vcell vcell vdd dc 0",
-        f"ib vdf vbn dc {currents[0]:g}",
-        "xsw vbn vdf tb 0 sg13_lv_nmos w=1u l=0.5u",
-        "xtla tb vbn tb_s 0 sg13_lv_nmos w=10u l=4u",
-        "xtlb tb_s vbn 0 0 sg13_lv_nmos w=10u l=4u",
-        f"vip sp 0 dc {corner.vcm:g} ac 0.5",
-        f"vin sn 0 dc {corner.vcm:g} ac 0.5 180",
-        "rp sp inp 1k noisy=0",
-        "rn sn inn 1k noisy=0",
-        "xdut inp inn out vbn vcell vcell 0 gm_cell",
-        f"vo out 0 dc {corner.vcm:g} ac 0",
+        *cell_circuit(corner, currents[0]),
         "",
         ".control",
         "set numdgt=10",
