@@ -194,10 +194,13 @@ have no power-down and stay on, with the trim code held by the logic.
 
 The calibration circuits are not free of current once off. Their leakage is
 given below at each corner, and it is not lowered. The replica and divider
-figure is ivdd_pd_na of ``signoff sim signoff/namur_lowpass.toml replica
---corner C`` and the comparator figure is istatic_na of ``signoff sim
-signoff/namur_lowpass.toml comparator --corner C``, both on the extracted
-blocks. At fast the replica's leakage is 1.2% of the idle current.
+figure is ivdd_pd_na of the ``replica`` bench (``signoff sim
+signoff/namur_lowpass.toml replica --corner C``) on the replica's
+extraction, made while signoff/namur_lowpass.toml took the drawn replica;
+its schematic gives 4.3, 0.39 and 162 nA. The comparator figure is
+istatic_na of ``signoff sim signoff/namur_lowpass.toml comparator --corner
+C`` on the extracted comparator. At fast the replica's leakage is 1.2% of
+the idle current.
 
 ==========================  ===================  ==================
 Corner                      Replica, divider nA  Comparator nA

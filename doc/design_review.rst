@@ -265,27 +265,32 @@ with it.
        in one array with a dummy ring, so CA with CI is twice C1's 31 units.
        CI's far plate moved to a tap at 702 units, re-centred on the
        extracted replica at tt. cb_ca_pct reads -0.034%, -0.014% and
-       -0.045% at tt, slow and fast (limit 0.5%).
-     - ``balance`` in signoff/replica.toml (row replica_balance) and
-       ``whole`` on the extracted replica and core (fc_cal).
+       -0.045% at tt, slow and fast (limit 0.5%). fc_cal on the extracted
+       replica met tt but missed fast (4.106%), so the whole circuit is
+       judged with the replica's schematic (pending,
+       whole_on_drawn_replica).
+     - ``balance`` in signoff/replica.toml (row replica_balance); ``whole``
+       on the extracted replica, one run (doc/failures.rst).
    * - R24
      - fc_mismatch was labelled schematic, but gm1 came from the extracted
        core in every sample.
      - low
      - The README names the source of each part. gm1 is taken from the
-       extracted core, the replica's cell from the extracted replica and
-       the comparator from its extraction, with the bias and the follower
-       on their schematics.
+       extracted core and the comparator from its extraction, with the
+       replica, the bias and the follower on their schematics. On the
+       replica's extraction the bench found no operating point (pending,
+       whole_on_drawn_replica).
      - ``mismatch``, whose run folders hold the netlist (cells.spice).
    * - R27
      - The CI budget was inconsistent, with 130 CPU minutes in 1240 s and
        more drawn blocks and long transients to come.
      - CI would miss its aim
      - CI aims at 30 minutes on 8 cores and 180 CPU minutes. ``make
-       blocks`` left ``make test`` and is a recorded target. The extracted
-       replica's couplings under 0.1 fF between the divider's inner nets
-       are moved to ground (layout/ground_couplings.py), because they made
-       each calibration transient about four times longer.
+       blocks`` left ``make test`` and is a recorded target (README,
+       section 1.2). The replica's extraction made each calibration
+       transient about four times longer, and twice with its smallest
+       couplings grounded, which the budget cannot carry for the whole
+       circuit (doc/failures.rst).
      - The fresh-clone CI figures in the README (section 1).
    * - R28
      - 0.5 LSB of DNL let the rounding reach 0.75 LSB, looser than the

@@ -783,23 +783,38 @@ full extraction and the schematic. The whole and frozen benches were given
 40 minutes a point. On the first 30 us of the tt, 105 C, 1.32 V calibration
 deck the full extraction took 183 s, the same with ngspice's KLU solver 99
 s, and with the couplings under 0.1 fF moved to ground at both ends 80 s
-(76 s with KLU as well). Fix: signoff/namur_lowpass.toml now simulates the
-replica from Magic's extraction with its 5538 couplings under 0.1 fF moved
-to ground at both nets, so that every net keeps its total capacitance, and
-the capacitors between each pair of nets summed into one, 1826 in all
-(``make extracted``, layout/ground_couplings.py). Summing changes nothing
-electrical but spares ngspice a truncation-error check on each of the
-12902 capacitors that grounding alone leaves. The first sign-off run, with
-only the couplings between two inner divider nets grounded and nothing
-summed, still took about twice the schematic's time for each calibration.
-On the same 30 us deck, run three or four at a time beside that sign-off
-run, ngspice took 51 to 52 s of CPU with the schematic replica, 81 to 85 s
-with the inner couplings grounded, 71 s with those summed as well, 60 s with
-every coupling under 0.1 fF grounded and summed (kept), and 53 s with KLU
-on top (not used). The replica bench at tt reads decision_mv 0.741 against
-0.764 on the full extraction, with ca_pf 12.607 on both and cb_ca_pct
--0.0065% against -0.0067%. signoff/replica.toml still signs the replica off on the
-full extraction.
+(76 s with KLU as well). Magic's couplings under 0.1 fF between two inner
+divider nets (4837 of them) were then moved to ground at both nets by a
+short script, and signoff took the result as the project's own extraction
+of the replica in signoff/namur_lowpass.toml. The replica bench at tt read
+decision_mv 0.748 against 0.764 on the full extraction, with ca_pf 12.607
+and cb_ca_pct -0.0067% on both. The whole sign-off run on it (``make
+signoff``, 8 cores, with other runs beside it) took 32 minutes and 201 CPU
+minutes, and each calibration about twice the schematic's time, because
+ngspice still checked the truncation error of each of the replica's 12201
+capacitors. On a 30 us piece of the calibration deck, summing the
+capacitors between each pair of nets and grounding every coupling under
+0.1 fF brought the CPU time to 60 s against 52 s for the schematic replica.
+
+**The whole circuit missed fc_cal and lowpass at fast on the drawn
+replica.** That run set code 4 at fast, where code 5 lies nearest 500 kHz,
+so fc_cal and fc_cal_range read 4.106% (limit 4%) and lowpass 21.16 dB
+(limit 21 dB). Seven of the fifteen points of fc_cal and fc_cal_range
+landed one or two codes off (tt, -40 C, 1.08 V: 16 for 15, 2.69%; slow,
+105 C, 1.32 V: 24 for 26, 2.68%), against three points one code off and
+none beyond 1.92% with the replica's schematic. The codes tend low at
+1.32 V and high at 1.08 V. The replica bench at tt, 27 C moves its decision
+by 1.98 mV from 1.08 to 1.32 V on the extraction and by 1.37 mV on the
+schematic, about 0.15 code apart, so the bench at one code does not explain
+the whole calibration's drift. Coupling between CA and CB through the
+checkerboard's wiring is 129 fF (1% of the node), and from the switch
+controls into CA and CB at most 8.6 fF. The mismatch bench found no
+operating point in any of its 30 samples on the extraction (source stepping
+failed), and the planted tail_half_width fault could not run, because the
+project's extraction no longer matched the patched schematic. The cause of
+the drift is not found. The whole-circuit rows are judged with the
+replica's schematic again, and the run stays on signoff/pending as
+whole_on_drawn_replica. The script was taken out with it.
 
 **The replica bench could not reach the pair on the extraction.** The deck
 altered the threshold of xrep.xgm.xm1 for its offset trial, and the

@@ -36,16 +36,17 @@ sequence, power-down and area.
 ## 1. Results
 
 The table lists each row of the specification with its latest figure, from
-`signoff run signoff/namur_lowpass.toml` and `signoff run signoff/biquad.toml`
-(the CI job), and the same benches one at a time with
-`signoff sim signoff/namur_lowpass.toml BENCH --corner CORNER`. The biquad
-core is drawn (section 3), and every whole-circuit bench simulates it from its
-extraction with the other blocks on their schematics; the last column says
-which. The comparator is now drawn as well and is taken from its extraction,
-but the whole-circuit figures below were made with it on its schematic and
-have not been run again since. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives)
-and fast (ff, 1.32 V, 105 C, bcs passives). fc_cal_range gives the worst of
-its four points (-40 and 105 C at 1.08 and 1.32 V) at each corner.
+`make test` in CI, which runs `signoff run` on signoff/namur_lowpass.toml,
+signoff/biquad.toml, signoff/comparator.toml and signoff/replica.toml. The
+same benches run one at a time with `signoff sim signoff/namur_lowpass.toml
+BENCH --corner CORNER`. The biquad core, the comparator and the replica are
+drawn (section 3). Every whole-circuit bench takes the core and the
+comparator from their extractions and the replica, the bias and the
+follower from their schematics, which the last column calls "core and
+comparator extracted". Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V,
+-40 C, wcs passives) and fast (ff, 1.32 V, 105 C, bcs passives).
+fc_cal_range gives the worst of its four points (-40 and 105 C at 1.08 and
+1.32 V) at each corner.
 
 | row | limit | tt | slow | fast | status, run |
 |---|---|---|---|---|---|
@@ -120,6 +121,29 @@ biquad bench. bias_startup reads 12.4 to 19.3 us at the six crossings
 (`signoff sim benches/crossings.toml startup --corner CORNER`). make prints
 FAILED for a corner where a row misses, here the idle current.
 
+### 1.2 Block benches
+
+`make blocks` runs the block benches on the schematics at tt, slow and fast,
+outside CI, and prints the least saturation margin of each (VDS - VDSAT from
+the model's own operating point, less 4 U_T) with the devices that read
+below it (benches/block_table.py). Its last run, with the block runs two at
+a time, took 5.3 minutes of wall time and gave the following table.
+
+| block | tt | slow | fast | below 4 U_T |
+|---|---|---|---|---|
+| gm_cell | 56 mV (m5) | 82 mV (m5) | -76 mV (m3) | m2 at fast, m3 at fast |
+| biquad | 60 mV (gm1_m5) | 72 mV (gm2_m5) | -86 mV (gm1_m3) | gm1_m2 at fast, gm1_m3 at fast, gm2_m2 at fast, gm2_m3 at fast |
+| follower | 232 mV (m2) | 172 mV (m2) | 294 mV (m2) | none |
+| bias_dc | -1 mV (m8) | 106 mV (m8) | -119 mV (m8) | m8 at tt, m11 at fast, m8 at fast, m9 at fast, c31_m8 at fast |
+| replica | 51 mV (worst) | 38 mV (worst) | -87 mV (worst) | worst at fast |
+| comparator_margins | 275 mV (worst) | 316 mV (worst) | 270 mV (worst) | none |
+
+The devices below 4 U_T are those whose VDS is tied to VGS by connection
+(the mirror diodes M3, M2 with its gate on its drain, the line diode M8 and
+the bias's diodes M9 and M11), listed in signoff/pending as
+saturation_margins. The replica's worst is its cell's mirror diode. The
+comparator's tail is a clocked switch and is left out of its figure.
+
 ## 2. Running
 
 The tools are those of the machine image: ngspice 45 with the kit's OSDI
@@ -166,7 +190,6 @@ targets are listed below.
 | `make cal` | the whole bench at tt |
 | `make flow` | the calibration logic through the stock OpenROAD flow (section 4) |
 | `make layout` | draws the biquad core, the replica and the comparator into build/gds/ and writes their pictures in doc/ |
-| `make extracted` | Magic's extraction of the replica with its couplings under 0.1 fF moved to ground and parallel capacitors summed, for the whole-circuit benches (section 3) |
 | `make rules` | LU.b and the wide-metal spacing rules measured on each drawn block by layout/rules.py |
 | `make blocks` | the block benches at tt, slow and fast, four at a time, then the table of section 1.2, outside CI |
 | `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
@@ -210,17 +233,15 @@ replica_ci_plate_shorted (CI's bottom plate drawn whole, caught by LVS).
 cb_ca_pct reads -0.034%, -0.014% and -0.045% at tt, slow and fast (limit
 0.5%, `signoff run signoff/replica.toml`).
 
-signoff/namur_lowpass.toml takes the extracted replica into every
-whole-circuit bench through `make extracted`. Magic's netlist of the replica
-holds 7363 capacitors, 5538 of them couplings under 0.1 fF, most between the
-divider's inner nets, and with those in place each calibration transient ran
-about four times longer. layout/ground_couplings.py moves each of those
-couplings to ground at both of its nets, so that every net keeps its total
-capacitance, and then sums the capacitors between each pair of nets into
-one, which leaves 1826. signoff takes the result as the project's own
-extraction after matching it to the schematic. On the replica bench at tt
-the decision moves by 0.022 mV (0.741 against 0.764 mV) and ca_pf and
-cb_ca_pct do not move (doc/failures.rst, section 1.14).
+The whole-circuit benches still take the replica's schematic. One sign-off
+run with the replica's extraction in signoff/namur_lowpass.toml (its
+couplings under 0.1 fF between inner divider nets moved to ground, to bring
+each calibration transient from about four times the schematic's time to
+about twice) set code 4 at fast where code 5 lies nearest 500 kHz, so
+fc_cal read 4.106% against 4% and lowpass 21.16 dB against 21 dB, and the
+mismatch bench found no operating point. The cause is not found, and the
+item stands on signoff/pending as whole_on_drawn_replica
+(doc/failures.rst, section 1.14).
 
 ![drawn replica](doc/replica_layout.png)
 
