@@ -69,10 +69,10 @@ def gm_deck(corner, header_path, step=True):
         "* gm1 against the replica cell",
         f".include {header_path}",
         f".include {corner.netlist}",
-        # reltol 1e-5 left some operating points of the redrawn replica
-        # without a solution; 1e-4 gives the same currents to six digits
-        # where both converge.
-        ".option method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 rshunt=1e12",
+        # reltol 1e-5 and abstol 1e-14 left some operating points of the
+        # redrawn replica without a solution; at 1e-4 and 1e-12 the points
+        # that solved before read the same to six digits.
+        ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e12",
         "",
         "* supplies, bias at the typical code",
         f"vdd vdd 0 dc {vdd:g}",

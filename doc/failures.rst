@@ -816,6 +816,20 @@ the drift is not found. The whole-circuit rows are judged with the
 replica's schematic again, and the run stays on signoff/pending as
 whole_on_drawn_replica. The script was taken out with it.
 
+**The mismatch bench lost its operating points with the redrawn replica.**
+With the replica's schematic of unit capacitors and the 702-unit tap, every
+one of the 30 samples stopped with "source stepping failed" (CI run of
+``make test``), and ngspice's fall-back transient operating point gave
+i_b of -87.2 nA where the solved point is -82.6 nA. The gm deck asked for
+reltol 1e-5. At 1e-4, as the rest of the project runs, sample 1 solved
+every point, and the points that converged before read the same to six
+digits (gm1 13.5725 uS, i_a 178.135 nA), but the next CI run still lost 6
+of the 30 samples (sample 12 first). The deck also asked for abstol 1e-14.
+At ngspice's default of 1e-12 sample 12 solves every point, with gm1 and
+i_a as before and i_b -82.888 nA against the fall-back's -82.952 nA, and
+sample 1 reads as at 1e-14 to six digits. The gm deck now runs at reltol
+1e-4 and abstol 1e-12.
+
 **The replica bench could not reach the pair on the extraction.** The deck
 altered the threshold of xrep.xgm.xm1 for its offset trial, and the
 extraction renumbers devices and splits XM1 into two fingers, so ngspice
