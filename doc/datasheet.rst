@@ -86,26 +86,26 @@ wcs).
 The following table gives each figure over the corners, and over the supply
 and temperature points and crossings where the run covers them. The source
 column says whether the figure comes from the schematic, from the extracted
-core (the drawn biquad, with the other blocks as schematics) or from the
-model. The runs are listed in section 4.1.
+blocks (the drawn biquad and comparator from their extractions, with the
+replica, the bias and the follower as schematics) or from the model. The runs are listed in section 4.1.
 
 ===================================  =======  =======  =======  ======  ==========  ====
 Parameter                            Min      Typ      Max      Unit    Source      Run
 ===================================  =======  =======  =======  ======  ==========  ====
-Cutoff after calibration             490.7    496.5    509.6    kHz     extracted   A, C
-Cutoff error after calibration                0.70     1.92     %       extracted   A, C
-Cutoff error, 30 mismatch samples             2.12     4.49     %       schematic   B
+Cutoff after calibration             487.1    496.5    497.2    kHz     extracted   A
+Cutoff error after calibration                0.70     2.59     %       extracted   A
+Cutoff error, 30 mismatch samples             2.05     3.66     %       extracted   B
 Cutoff error, gm/C 0.75 to 1.4 x tt                    2.39     %       model       L
-Cutoff error, code frozen at 27 C             1.04     1.83     %       extracted   D
-Calibrated code                      5        14       27               extracted   A, C
+Cutoff error, code frozen at 27 C             1.04     3.26     %       extracted   D
+Calibrated code                      5        14       26               extracted   A
 Cutoff step per code (tt)                     11.3              kHz     extracted   A
 Quality factor Q                     0.703    0.708    0.712            extracted   E
 Peaking above the 1 kHz gain                  0        0        dB      extracted   E
 Gain at 1 kHz                        -1.30    -1.28    -1.26    dB      schematic   F
-Rejection, 1.5 MHz against 50 kHz    19.70    20.19    20.66    dB      extracted   A, C
+Rejection, 1.5 MHz against 50 kHz    20.14    20.24    20.84    dB      extracted   A
 Output noise, 100 Hz to 1 MHz        81.1     95.8     114.5    uVrms   extracted   G
 THD, 50 mV peak at 50 kHz            -65.0    -64.9    -64.5    dBc     extracted   H
-Supply current, calibration idle     6.80     10.0     15.7     uA      extracted   A, C
+Supply current, calibration idle     6.75     9.96     15.5     uA      extracted   A
 Supply current during calibration    9.9      12.3     17.9     uA      extracted   A, I
 Reset release to done                         116.5             us      extracted   A
 Supply ramp start to done                     128.5             us      extracted   A
@@ -131,11 +131,11 @@ The figures above come from the following runs.
 ===  ===========================================================================
 Run  Command and points
 ===  ===========================================================================
-A    ``make test`` in CI (``signoff run signoff/namur_lowpass.toml``), bench whole
-     at tt, slow and fast, each at -40 and 105 C and 1.08 and 1.32 V
+A    ``make test`` in CI on a fresh clone (``signoff run signoff/namur_lowpass.toml``),
+     bench whole at tt, slow and fast, each at -40 and 105 C and 1.08 and 1.32 V
 B    the same run, bench mismatch, tt
 C    ``make -j6 crossings``, bench whole and the block benches at the six
-     crossings
+     crossings, last run before the comparator and the replica were drawn
 D    the same run as A, bench frozen, tt, slow and fast
 E    the same run as A, bench ac at the reset code, tt, slow and fast
 F    ``make blocks``, bench biquad, tt, slow and fast

@@ -241,8 +241,8 @@ with it.
      - ``make venv`` makes .venv with ``python3 -m venv`` from
        requirements.txt, every make target puts it first on the PATH, and
        .ci/run calls it (installing python3-venv where Debian leaves it
-       out). With /usr/bin/python3 (3.13.5) first on the PATH, ``make venv``
-       and ``make pytest`` ran on a fresh clone.
+       out). With /usr/bin/python3 (3.13.5) first on the PATH and an empty
+       HOME, .ci/run passed on a fresh clone.
      - .ci/run on a fresh clone with an empty HOME and the system Python
        first on the PATH (README, section 1).
    * - R22
@@ -287,10 +287,11 @@ with it.
      - CI would miss its aim
      - CI aims at 30 minutes on 8 cores and 180 CPU minutes. ``make
        blocks`` left ``make test`` and is a recorded target (README,
-       section 1.2). The replica's extraction made each calibration
-       transient about four times longer, and twice with its smallest
-       couplings grounded, which the budget cannot carry for the whole
-       circuit (doc/failures.rst).
+       section 1.2). The fresh-clone run took 1379 s and 140.5 CPU
+       minutes. The replica's extraction made each calibration transient
+       about four times longer, and twice with its smallest couplings
+       grounded, which the budget cannot carry for the whole circuit
+       (doc/failures.rst).
      - The fresh-clone CI figures in the README (section 1).
    * - R28
      - 0.5 LSB of DNL let the rounding reach 0.75 LSB, looser than the

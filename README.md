@@ -50,23 +50,24 @@ fc_cal_range gives the worst of its four points (-40 and 105 C at 1.08 and
 
 | row | limit | tt | slow | fast | status, run |
 |---|---|---|---|---|---|
-| fc_cal, cutoff after calibration (% from 500 kHz) | at most 4 | 0.70 | 1.73 | 0.76 | met, extracted core, `whole` |
-| fc_cal_stretch | at most 2 | 0.70 | 1.73 | 0.76 | met, extracted core, `whole` |
-| fc_cal_range (worst of four points, %) | at most 4 | 1.92 | 1.73 | 1.79 | met, extracted core, `whole` |
-| fc_mismatch (% worst of 30 samples) | at most 6 | 4.49 | | | met, schematic, `mismatch` at tt |
-| fc_frozen, 27 C code over -40 to 105 C (%) | at most 8 | 1.04 | 1.83 | 1.79 | met, extracted core, `frozen` |
-| noise, 100 Hz to 1 MHz (uVrms) | at most 250 | 95.8 | 81.1 | 114.5 | met, extracted core, `noise` |
-| thd, 50 mV at 50 kHz (dBc) | at most -40 | -64.9 | -64.5 | -65.0 | met, extracted core, `thd` |
-| idd_idle, calibration idle (uA) | at most 12 | 10.0 | | | met, extracted core, `whole`, tt only |
+| fc_cal, cutoff after calibration (% from 500 kHz) | at most 4 | 0.70 | 1.73 | 0.76 | met, core and comparator extracted, `whole` |
+| fc_cal_stretch | at most 2 | 0.70 | 1.73 | 0.76 | met, core and comparator extracted, `whole` |
+| fc_cal_range (worst of four points, %) | at most 4 | 2.39 | 2.50 | 2.59 | met, core and comparator extracted, `whole` |
+| fc_mismatch (% worst of 30 samples) | at most 6 | 3.66 | | | met, core and comparator extracted, `mismatch` at tt (gm1 in the extracted core against the replica's schematic cell) |
+| fc_frozen, 27 C code over -40 to 105 C (%) | at most 8 | 1.04 | 3.26 | 1.79 | met, core and comparator extracted, `frozen` |
+| noise, 100 Hz to 1 MHz (uVrms) | at most 250 | 95.8 | 81.1 | 114.5 | met, core and comparator extracted, `noise` |
+| thd, 50 mV at 50 kHz (dBc) | at most -40 | -64.9 | -64.5 | -65.0 | met, core and comparator extracted, `thd` |
+| idd_idle, calibration idle (uA) | at most 12 | 9.96 | | | met, core and comparator extracted, `whole`, tt only |
 | t_ready, ramp to final code (us) | at most 150 | 128.5 | 128.5 | 128.5 | met, `whole` with the SAR in d_cosim |
-| lowpass_tt, 50 kHz over 1.5 MHz tone (dB) | 17 to 21 | 20.19 | | | met, extracted core, `whole` |
-| lowpass (dB) | 17 to 21 | 20.19 | 20.14 | 20.49 | met, extracted core, `whole` |
-| peaking (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted core, `ac` (Q 0.708, 0.703, 0.712) |
+| lowpass_tt, 50 kHz over 1.5 MHz tone (dB) | 17 to 21 | 20.24 | | | met, core and comparator extracted, `whole` |
+| lowpass (dB) | 17 to 21 | 20.24 | 20.19 | 20.49 | met, core and comparator extracted, `whole` |
+| peaking (dB) | at most 0.5 | 0 | 0 | 0 | met, core and comparator extracted, `ac` |
 | core_peaking, drawn core alone (dB) | at most 0.5 | 0 | 0 | 0 | met, extracted, `core` in signoff/biquad.toml (Q 0.709, 0.702, 0.715) |
 | comparator_offset, drawn comparator, sigma of 30 samples (mV) | at most 0.75 | 0.394 | | | met, extracted, `offset` in signoff/comparator.toml at tt |
+| replica_balance, CB against CA, drawn replica (%) | -0.5 to 0.5 | -0.034 | -0.014 | -0.045 | met, extracted, `balance` in signoff/replica.toml |
 | bias_startup (us) | at most 30 | 18.7 | 22.3 | 16.2 | met, schematic, `startup` |
 | bias_loop_pm (degrees) | at least 60 | 73.2 | 76.4 | 74.1 | met, schematic, `bias_loop` |
-| model_fc, model against transistors, worst of codes 0, 14, 31 and of the 27 C code at -40 and 105 C (%) | at most 3 | 1.56 | 1.23 | 1.21 | met, model against extracted core, `model` (section 6) |
+| model_fc, model against transistors, worst of codes 0, 14, 31 and of the 27 C code at -40 and 105 C (%) | at most 3 | 1.56 | 1.23 | 1.21 | met, model against the transistors with the core and comparator extracted, `model` (section 6) |
 | sar_bench (failures) | 0 | 0 | | | met, RTL in Icarus and in d_cosim against the model, `sar_tb` |
 | sar_setup, worst setup slack (ns) | at least 0 | 598.837 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
 | sar_hold, worst hold slack (ns) | at least 0 | 0.172 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
@@ -74,22 +75,27 @@ fc_cal_range gives the worst of its four points (-40 and 105 C at 1.08 and
 
 The whole bench calibrates to code 14 at tt, 25 at slow and 5 at fast. Over
 the fifteen points of fc_cal and fc_cal_range the code lands on the code whose
-AC cutoff lies nearest 500 kHz at eight points and one code beside it at the
-other seven, with codes from 5 to 27, so at least four codes stay spare at each
-end. Untrimmed (code 14) the cutoff is 496.5 kHz at tt, 398.0 kHz at slow and
-629.0 kHz at fast. The supply current with the calibration idle is 8.3 uA at
-slow and 13.3 uA at fast, and up to 15.7 uA at ss, 105 C, where no row holds
-it. The mismatch bench gives a gm ratio sigma of 1.11% between gm1 in the
-biquad and the replica's cell, and a comparator offset sigma of 0.62 mV. noise
-and thd run at the code whose AC cutoff lies nearest 500 kHz, which is the
-calibrated code at tt and fast and one code above it at slow.
+AC cutoff lies nearest 500 kHz at four points and one code below it at the
+other eleven, with codes from 5 to 26, so at least five codes stay spare at
+each end. The replica's tap for CI was centred on its extraction, where the
+decision at tt reads 1.0 mV lower than on its schematic, so on the schematic
+the codes tend one low. Untrimmed (code 14) the cutoff is 496.5 kHz at tt,
+398.0 kHz at slow and 629.0 kHz at fast. The supply current with the
+calibration idle is 8.25 uA at slow and 13.3 uA at fast, and up to 15.5 uA
+at ss, 105 C, where no row holds it. The mismatch bench gives a mean error of
+2.05%, a gm ratio sigma of 1.09% between gm1 in the biquad and the replica's
+cell, and a comparator offset sigma of 0.49 mV. noise and thd run at the code
+whose AC cutoff lies nearest 500 kHz.
 
-On a fresh clone with an empty HOME, `.ci/run` took 1240 s of wall time and
-130 minutes of CPU on 8 cores, against the 30 minutes that CI aims at. The
-sign-off of the whole circuit took 1082 s of it, with the model bench, the
-flow and the logic's co-simulation. Both sign-off runs ended in
-`SIGNOFF PASS`, with every row of the specification met and the four planted
-faults caught.
+On a fresh clone with an empty HOME and the machine's /usr/bin/python3
+(3.13.5) first on the PATH, `.ci/run` took 1379 s of wall time and 140.5
+minutes of CPU (8297 s user, 134 s system) on 8 cores, against the 30
+minutes and 180 CPU minutes that CI aims at. The sign-off of the whole
+circuit took 1130 s of it for its rows, with the model bench, the flow and
+the logic's co-simulation. All four sign-off runs ended in `SIGNOFF PASS`,
+with every row of the specification met on the blocks named above and the
+five planted faults caught. Every figure in the table above comes from that
+run.
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
 prints that list. Design failures and their fixes are kept in
