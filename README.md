@@ -183,11 +183,15 @@ model, draws the core, the replica and the comparator and runs the project's
 own layout rules on them (`make rules`), then `signoff run` on
 signoff/namur_lowpass.toml, signoff/biquad.toml, signoff/comparator.toml
 and signoff/replica.toml. The block benches, which print every saturation
-margin but judge no row, run outside CI (`make blocks`, section 1.2). The project's own open items in signoff/pending (the
-replica's tracking and offset case, the comparator's kickback and the
-saturation margins of the diodes and of the tail at one crossing) judge no
-row of the specification, and each has three recorded attempts. Other
-targets are listed below.
+margin but judge no row, run outside CI (`make blocks`, section 1.2).
+
+The project's own open items in signoff/pending (the replica's tracking and
+offset case, and the saturation margins of the diodes and of the tail at
+one crossing) judge no row of the specification, and each has three
+recorded attempts. whole_on_drawn_replica lists the whole circuit on the
+replica's extraction as not built, with the figures of its one run, and
+the bias, the follower and the fourth-order version stand there as not
+built. Other targets are listed below.
 
 | target | does |
 |---|---|
