@@ -7,7 +7,8 @@ CONFIG  := signoff/namur_lowpass.toml
 CORNER  ?= tt
 TEMP    ?=
 BLOCKS  := gm_cell biquad follower bias_dc replica comparator comparator_margins
-MARGINS := gm_cell biquad follower bias_dc replica comparator_margins
+# the comparator bench prints no margins; comparator_margins does
+MARGINS := $(filter-out comparator,$(BLOCKS))
 BENCH   ?= whole frozen noise thd ac model startup sar_tb $(BLOCKS)
 CROSSINGS := ss_hot ff_hot_low ff_cold ss_bcs ff_wcs ff_wcs_low
 SHORTEST  := $(BLOCKS) startup bias_loop
