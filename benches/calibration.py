@@ -17,6 +17,7 @@ TONE_LOW_HZ = 50e3
 TONE_HIGH_HZ = 1.5e6
 TONE_PEAK_V = 0.01
 MAX_STEP_S = 20e-9
+TRIALS = 5
 
 LOGIC_OUTPUTS = ["l_trim4", "l_trim3", "l_trim2", "l_trim1", "l_trim0", "l_half",
                  "l_rst", "l_inta", "l_join", "l_intb", "l_strobe", "l_pd", "l_done"]
@@ -53,9 +54,9 @@ def logic_bridges(vvp, vdd, driven):
     ]
 
 
-def transient_deck(corner, vvp, tones=True):
+def transient_deck(corner, vvp, tones=True, top=None):
     vdd = corner.vdd
-    deck = bench.preamble(corner, "calibration transient", reltol=1e-3)
+    deck = bench.preamble(corner, "calibration transient", reltol=1e-3, top=top)
     deck += bench.top_instance() + bench.loads(corner)
 
     # supplies and bench sources
@@ -82,18 +83,21 @@ def transient_deck(corner, vvp, tones=True):
     deck += ".control\n"
     deck += f"tran 10n {STOP_S:g} 0 {MAX_STEP_S:g}\n"
     deck += ("wrdata calibration.txt v(out) v(done) i(vsupply) v(xdut.vbn) "
-             + " ".join(f"v({name})" for name in LOGIC_OUTPUTS[:6]) + "\n")
+             + " ".join(f"v({name})" for name in LOGIC_OUTPUTS[:6])
+             + " v(xdut.ca) v(l_rst)\n")
     deck += ".endc\n.end\n"
     return deck
 
 
-TABLE = ["out", "done", "isupply", "vbn", "trim4", "trim3", "trim2", "trim1", "trim0", "half"]
+TABLE = ["out", "done", "isupply", "vbn", "trim4", "trim3", "trim2", "trim1", "trim0", "half",
+         "ca", "rst"]
 
 
-def calibrate(corner, tones=True):
-    """Run the calibration transient; returns its figures and table."""
+def calibrate(corner, tones=True, top=None):
+    """Run the calibration transient, with the top level from top if given;
+    returns its figures and table."""
     vvp = compile_logic(corner)
-    bench.run_ngspice(corner, transient_deck(corner, vvp, tones), "calibration")
+    bench.run_ngspice(corner, transient_deck(corner, vvp, tones, top), "calibration")
     table = measure.read_table(corner.folder / "calibration.txt", TABLE)
     time = table["scale"]
 
@@ -104,6 +108,14 @@ def calibrate(corner, tones=True):
         raise bench.BenchError("half-unit cell is off after done")
 
     figures = {"t_ready_us": t_done * 1e6, "code": code}
+
+    # CA where each trial's reset ends, first against last
+    starts = measure.values_at_crossings(time, table["ca"], table["rst"], corner.vdd / 2, "fall",
+                                         after=RESET_RELEASE_S)
+    if len(starts) != TRIALS:
+        raise bench.BenchError(f"{len(starts)} reset slots ended, expected {TRIALS}")
+    figures["ca_first_start_mv"] = (starts[0] - starts[-1]) * 1e3
+
     idle_start = t_done + 5e-6
     figures["idd_idle_ua"] = -measure.mean_value(time, table["isupply"], idle_start, STOP_S) * 1e6
     if tones:

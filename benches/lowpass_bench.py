@@ -49,7 +49,7 @@ class Corner:
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-def preamble(corner, title, reltol=1e-4):
+def preamble(corner, title, reltol=1e-4, top=None):
     """Title, corner, netlists and options. rshunt (1 TOhm on every node)
     is there for the operating point: with pd high the idle divider's rppd
     units sit at zero bias and Newton diverges at the fast corner without it."""
@@ -57,7 +57,7 @@ def preamble(corner, title, reltol=1e-4):
         f"* {title}",
         f".include {corner.header}",
         f".include {corner.netlist}",
-        f".include {ROOT}/cells/namur_lowpass.spice",
+        f".include {top or ROOT / 'cells' / 'namur_lowpass.spice'}",
         f".option method=gear reltol={reltol:g} abstol=1e-14 vntol=1e-7 rshunt=1e12",
         "",
     ])

@@ -88,6 +88,34 @@ def crossing_time(time, value, level, edge="rise", after=0.0):
     raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
 
 
+def values_at_crossings(time, value, control, level, edge="rise", after=0.0):
+    """value at every crossing of control through level on the given edge,
+    in time order."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    control = np.asarray(control, dtype=float)
+    if not len(time) == len(value) == len(control):
+        raise MeasureError("time, value and control differ in length")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+
+    above = control > level
+    if edge == "rise":
+        crossed = above[1:] & ~above[:-1]
+    else:
+        crossed = above[:-1] & ~above[1:]
+    samples = []
+    for index in np.nonzero(crossed)[0] + 1:
+        if time[index] <= after:
+            continue
+        share = (level - control[index - 1]) / (control[index] - control[index - 1])
+        moment = time[index - 1] + share * (time[index] - time[index - 1])
+        samples.append(float(np.interp(moment, time, value)))
+    if not samples:
+        raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
+    return samples
+
+
 def mean_value(time, value, start, stop):
     """Time average of value between start and stop."""
     time, value = _window(time, value, start, stop)

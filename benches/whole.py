@@ -21,6 +21,7 @@ def run():
     bench.figure("t_ready_us", figures["t_ready_us"])
     bench.figure("idd_idle_ua", figures["idd_idle_ua"])
     bench.figure("reject_db", figures["reject_db"])
+    bench.figure("ca_first_start_mv", figures["ca_first_start_mv"])
     bench.figure("fc_khz", fc / 1e3)
     bench.figure("fc_err_pct", measure.error_pct(fc, bench.TARGET_HZ))
     bench.figure("code", code)

@@ -54,6 +54,24 @@ def test_crossing_missing_fails():
         measure.crossing_time([0, 1, 2], [0, 0.1, 0.2], 0.5)
 
 
+def test_values_at_crossings_follow_the_edge_and_order():
+    time = np.linspace(0.0, 5.5, 551)
+    control = np.where((time % 2.0) < 1.0, 1.0, 0.0)
+    value = 10.0 * time
+    # falls just before 1, 3 and 5, rises just before 2 and 4
+    assert measure.values_at_crossings(time, value, control, 0.5, "fall") == pytest.approx([9.95, 29.95, 49.95])
+    assert measure.values_at_crossings(time, value, control, 0.5, "rise") == pytest.approx([19.95, 39.95])
+    assert measure.values_at_crossings(time, value, control, 0.5, "fall", after=2.0) == pytest.approx([29.95, 49.95])
+    assert measure.values_at_crossings(time, -value, control, 0.5, "fall")[0] == pytest.approx(-9.95)
+
+
+def test_values_at_crossings_without_an_edge_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.values_at_crossings([0, 1, 2], [0, 1, 2], [1, 1, 1], 0.5, "fall")
+    with pytest.raises(measure.MeasureError):
+        measure.values_at_crossings([0, 1, 2], [0, 1], [1, 0, 0], 0.5, "fall")
+
+
 def test_mean_of_a_ramp():
     time = np.linspace(0, 10, 101)
     assert measure.mean_value(time, 2 * time, 0, 10) == pytest.approx(10.0)
