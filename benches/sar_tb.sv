@@ -55,11 +55,13 @@ module sar_tb;
     int slot_counts[5];
     int clocks_to_done;
     logic saw_half_in_trial;
+    logic saw_inta;
 
     task automatic run_calibration(input real goal, output int code);
         target = goal;
         foreach (slot_counts[k]) slot_counts[k] = 0;
         saw_half_in_trial = 1'b0;
+        saw_inta = 1'b0;
         clocks_to_done = 0;
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
@@ -75,7 +77,11 @@ module sar_tb;
             if (ph_intb) slot_counts[3]++;
             if (strobe) slot_counts[4]++;
             if ((ph_rst + ph_inta + ph_join + ph_intb + strobe) > 1) fail("phases overlap");
-            if ((ph_rst | ph_inta | ph_join | ph_intb | strobe) && half) saw_half_in_trial = 1'b1;
+            if (ph_inta) saw_inta = 1'b1;
+            if (!saw_inta && !ph_rst) fail("replica reset released before the first trial integrates");
+            // the half cell may stay on only while the bias settles
+            if (((ph_rst && saw_inta) | ph_inta | ph_join | ph_intb | strobe) && half)
+                saw_half_in_trial = 1'b1;
             if (!done && pd && clocks_to_done > 1) fail("powered down before done");
         end
         code = trim;
@@ -83,7 +89,7 @@ module sar_tb;
 
     task automatic check_sequence;
         checks++;
-        if (slot_counts[0] != 15 || slot_counts[1] != 30 || slot_counts[2] != 5
+        if (slot_counts[0] != 31 + 15 || slot_counts[1] != 30 || slot_counts[2] != 5
             || slot_counts[3] != 30 || slot_counts[4] != 5)
             fail($sformatf("slot counts %0d %0d %0d %0d %0d", slot_counts[0], slot_counts[1],
                            slot_counts[2], slot_counts[3], slot_counts[4]));

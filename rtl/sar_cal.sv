@@ -93,8 +93,11 @@ module sar_cal #(
     // outputs
     // The half-unit cell is off during trials, so the search truncates to
     // floor(target), and on outside them, which rounds the result.
+    // ph_rst also holds the replica's capacitors on the divider through the
+    // settle clocks. Charged from 0 V in the first three-clock slot alone,
+    // CA would start the first trial several mV short of the later trials.
     always_comb begin
-        ph_rst  = (state == TRIAL) && (slot <  SLOT_INTA);
+        ph_rst  = ((state == SETTLE) && rst_n) || ((state == TRIAL) && (slot < SLOT_INTA));
         ph_inta = (state == TRIAL) && (slot >= SLOT_INTA) && (slot < SLOT_JOIN);
         ph_join = (state == TRIAL) && (slot == SLOT_JOIN);
         ph_intb = (state == TRIAL) && (slot >= SLOT_INTB) && (slot < SLOT_STROBE);
