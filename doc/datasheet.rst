@@ -157,7 +157,9 @@ M    ``signoff sim benches/crossings.toml BENCH --corner CORNER``, benches
 =======================
 
 The calibration starts when rst_n is released, with the supply and the clock
-running. The bias settles for 32 clock periods at code 14. Five trials then
+running. The bias settles for 32 clock periods at code 14, while ph_rst
+holds CA and CB on their divider taps, so the first trial starts from the
+levels that the later trials start from. Five trials then
 decide the code from the most significant bit down, one trial of 17 clock
 periods for each bit. The register holds its result, done is asserted, pd
 powers down the replica, the comparator and the divider, and the clock is

@@ -13,7 +13,8 @@ fourth-order version (R19 to R28). The table lists each fault that held, how
 severe it was, the fix in the design, and the bench or run that covers it.
 Rows marked pending name a part that is not built yet, and signoff/pending
 lists them. R25 and R26 concern the fourth-order version and are entered
-with it.
+with it. R29 was found later, by calibrating mismatch samples on
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -301,3 +302,9 @@ with it.
        signoff/bias.limits.toml). The bias is not drawn yet, so the row
        stands on signoff/pending as not built.
      - ``dac`` in signoff/bias.toml, once the bias is drawn (pending).
+   * - R29
+     - The first trial's CA was charged from 0 V in three clocks, 2.4 mV
+       (tt) to 10 mV (slow) short, so the MSB could stay set.
+     - breaks fc_mismatch
+     - ph_rst also through the settle clocks.
+     - ca_first_start, cal_offset_code, sar_tb.

@@ -845,3 +845,57 @@ into gp and none into gn, so the cell's inputs were moved to the lowest
 tracks, side by side between vdd and vss. The figure stayed at -0.43% at
 tt, so that coupling was not the cause. The cause is not found, and the
 open item replica_offset_case in signoff/pending carries these figures.
+
+1.15 Calibration start
+----------------------
+
+**The first trial decided on a CA that had not finished its reset.** A
+calibration transient of each of 30 fixed-seed mismatch samples at tt, with
+the core, the replica and the comparator extracted and the cutoff taken by
+AC at the landed code, put seven samples on code 16, the worst at 6.76%
+where code 13 lay nearest 500 kHz (limit 6%). That run was made outside the
+project's targets, with the replica extracted too. In reset pd holds CA and CB on
+the idle divider at vss, and through the 32 settle clocks no phase drove
+them, so the first trial's three-clock rst slot charged both from near 0 V
+through about 24 kohm into about 12.4 pF each. The first trial decides the
+most significant bit at code 16, and a low CA reads as gm below its target,
+so the bit stayed set for a chip whose decision flips up to about two codes
+below 16, and the later trials then cleared every lower bit.
+
+``ca_first_start_mv`` of the ``whole`` bench gives CA where the first
+trial's rst slot ends less where the last trial's ends. Before the repair it
+read -2.39 mV at tt, -10.11 mV at slow and +0.14 mV at fast, each at the
+corner's own supply and temperature (``signoff sim
+signoff/namur_lowpass.toml whole --corner C --at temp=T --at vdd=V``), and
+the first trial at tt decided with ca - cb of 2.81 mV at code 16, where the
+settled trials give about 4.8 mV. The ``cal_offset`` bench shifts the
+comparator's CA input by -3.6 mV, so that the replica flips half-way between
+codes 15 and 16 at tt. It landed on code 16 before the repair.
+
+sar_cal now asserts ph_rst through the settle clocks as well, once rst_n is
+high, so CA and CB sit on their taps through the 32 settle clocks. A
+second reset starts in the same way, because pd holds both on the idle
+divider in reset, as at power-up. After the repair the ``cal_offset`` bench
+lands on code 15 and the first trial at tt decides with 4.76 mV at code 16.
+``ca_first_start_mv`` reads -0.04, +0.15 and +0.77 mV at tt, slow and fast,
+and -0.77 to +0.56 mV at the twelve supply and temperature ends (``signoff
+sim signoff/namur_lowpass.toml whole --corner C``). What is left is the
+taps' own move with the trial's code, since the cell's current during rst
+shifts r_lo and r_mid alike. At fast, where the first trial runs code 16
+and the last code 5, CB at the end of rst moves by 0.57 mV where CA moves by
+0.77 mV. The row ca_first_start holds the figure within 1 mV at the three
+corners.
+
+After the repair the codes are 14, 25 and 5 at tt, slow and fast, fc_cal
+reads 0.70, 1.73 and 0.76%, fc_cal_range 2.39, 2.50 and 2.59%, and t_ready
+128.5 us, the figures of the last CI run before it. At the three corners'
+own points the codes were also the same in the runs before the repair.
+sar_tb now expects ph_rst from every release of rst_n until the first inta.
+
+``make mismatch-whole`` now runs the 30 samples' calibration transients at
+tt on the whole bench's devices (core and comparator extracted, the
+replica's schematic) and gives a worst of 4.605% and a mean of 2.30%, with
+no sample above its nearest code and 25 of 30 one or two codes below it
+(doc/records/whole_mismatch_tt.txt). That the codes tend low on the
+replica's schematic is the open item replica_tracking. The run with the
+replica extracted was not repeated after the repair.

@@ -35,7 +35,8 @@ sequence, power-down and area.
 
 ## 1. Results
 
-The table lists each row of the specification with its latest figure, from
+The table lists each row of the specification with its latest figure, and
+the project's own rows last, from
 `make test` in CI, which runs `signoff run` on signoff/namur_lowpass.toml,
 signoff/biquad.toml, signoff/comparator.toml and signoff/replica.toml. The
 same benches run one at a time with `signoff sim signoff/namur_lowpass.toml
@@ -69,9 +70,11 @@ fc_cal_range gives the worst of its four points (-40 and 105 C at 1.08 and
 | bias_loop_pm (degrees) | at least 60 | 73.2 | 76.4 | 74.1 | met, schematic, `bias_loop` |
 | model_fc, model against transistors, worst of codes 0, 14, 31 and of the 27 C code at -40 and 105 C (%) | at most 3 | 1.56 | 1.23 | 1.21 | met, model against the transistors with the core and comparator extracted, `model` (section 6) |
 | sar_bench (failures) | 0 | 0 | | | met, RTL in Icarus and in d_cosim against the model, `sar_tb` |
-| sar_setup, worst setup slack (ns) | at least 0 | 598.837 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
+| sar_setup, worst setup slack (ns) | at least 0 | 598.685 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
 | sar_hold, worst hold slack (ns) | at least 0 | 0.172 | | | met, routed logic, worst of the flow's slow and fast corners, `sar_flow` |
 | sar_route, detailed routing violations | 0 | 0 | | | met, `sar_flow` |
+| ca_first_start, CA at the first trial's reset end less the last trial's (mV), own row | -1 to 1 | -0.04 | 0.15 | 0.77 | met, core and comparator extracted, `whole` |
+| cal_offset_code, code with a -3.6 mV shift at the comparator's CA input, own row | 15 | 15 | | | met, core and comparator extracted, `cal_offset` at tt |
 
 The whole bench calibrates to code 14 at tt, 25 at slow and 5 at fast. Over
 the fifteen points of fc_cal and fc_cal_range the code lands on the code whose
@@ -84,8 +87,14 @@ the codes tend one low. Untrimmed (code 14) the cutoff is 496.5 kHz at tt,
 calibration idle is 8.25 uA at slow and 13.3 uA at fast, and up to 15.5 uA
 at ss, 105 C, where no row holds it. The mismatch bench gives a mean error of
 2.05%, a gm ratio sigma of 1.09% between gm1 in the biquad and the replica's
-cell, and a comparator offset sigma of 0.49 mV. noise and thd run at the code
-whose AC cutoff lies nearest 500 kHz.
+cell, and a comparator offset sigma of 0.49 mV. That bench assumes that the
+search ends on the code the replica asks for. `make mismatch-whole` runs each
+of the 30 samples' calibration transient on the whole circuit at tt (core and
+comparator extracted, replica's schematic) and takes the AC cutoff at the
+landed code (doc/records/whole_mismatch_tt.txt): worst 4.605% (sample 2,
+code 12 where 14 lies nearest), mean 2.30%, five samples on the nearest
+code, 18 one below it and seven two below, none above. noise and thd run at
+the code whose AC cutoff lies nearest 500 kHz.
 
 On a fresh clone with an empty HOME and the machine's /usr/bin/python3
 (3.13.5) first on the PATH, `.ci/run` took 1379 s of wall time and 140.5
@@ -178,7 +187,7 @@ make test
 ```
 
 `make test` runs pytest on the measurement, sizing, device-range, rule,
-mismatch, model-fitting, flow-report and datasheet code and on the compiled
+mismatch, model-fitting, flow-report, datasheet and cal_offset code and on the compiled
 model, draws the core, the replica and the comparator and runs the project's
 own layout rules on them (`make rules`), then `signoff run` on
 signoff/namur_lowpass.toml, signoff/biquad.toml, signoff/comparator.toml
@@ -205,6 +214,7 @@ built. Other targets are listed below.
 | `make -j6 crossings` | the shortest bench of each block and the whole bench at the crossings (section 1.1), outside CI |
 | `make model CORNER=slow` | the model bench at one corner (section 6) |
 | `make records` | every model record of section 6.4 at tt, slow and fast, outside CI (`make model-cutoff` for one) |
+| `make mismatch-whole` | the whole bench on 30 mismatch samples at tt, each with its own calibration transient, into doc/records/whole_mismatch_tt.txt, outside CI |
 | `make datasheet` | the whole, frozen and noise benches at tt, slow and fast, then the datasheet's curves and area estimate from doc/datasheet.py, outside CI |
 
 ## 3. Drawn blocks
@@ -288,11 +298,23 @@ layout` from layout/comparator.py.
 
 ## 4. Calibration logic
 
+sar_cal asserts ph_rst through the 32 settle clocks after rst_n rises and
+through the first three clocks of each trial. The replica therefore holds CA
+and CB on their divider taps from the release of reset, and the first trial
+starts from the levels that the later trials start from (doc/failures.rst,
+section 1.15). The row ca_first_start holds CA where the first trial's reset
+ends within 1 mV of where the last trial's ends, at tt, slow and fast.
+The `cal_offset` bench calibrates the whole circuit at tt with a -3.6 mV
+source in series with the comparator's CA input, a fixture of that bench
+alone, which puts the replica's flip half-way between codes 15 and 16. The
+row cal_offset_code asks for code 15, with the half cell on at done.
+
 The `sar_tb` bench runs two testbenches of rtl/sar_cal.sv and prints the sum
 of their failures. benches/sar_tb.sv, in Icarus, runs calibrations against
 targets across the range with the replica's decision written in
-SystemVerilog, checks every phase, and fails on any unknown output in and
-after reset. benches/sar_model.py runs the same RTL in ngspice's d_cosim
+SystemVerilog, checks every phase, ph_rst included from every release of
+rst_n until the first inta, and fails on any unknown output in and after
+reset. benches/sar_model.py runs the same RTL in ngspice's d_cosim
 against the bias, replica, comparator and filter modules of the Verilog-A
 model (section 6), with the replica's capacitance set so that the decision
 flips at a chosen fractional code. Ten such targets from -1.5 to 32.8 codes
@@ -326,14 +348,15 @@ on the routed layout, with parasitics extracted by OpenRCX.
 
 | figure | slow | fast | worst |
 |---|---|---|---|
-| setup slack (ns) | 598.837 | 599.519 | 598.837 |
-| hold slack (ns) | 0.416 | 0.172 | 0.172 |
+| setup slack (ns) | 598.685 | 599.457 | 598.685 |
+| hold slack (ns) | 0.414 | 0.172 | 0.172 |
 | detailed routing violations | | | 0 |
 
-The worst setup path runs from rst_n to pd through the port budgets, and the
-worst hold path is a register's own count loop. The layout is 121.0 by
-121.0 um with the power ring, and holds 164 standard cells (2411 um2, 34% of
-the core) besides fill, of which 22 are registers and 24 are repair buffers.
+The worst setup path runs from rst_n to ph_rst through the port budgets,
+and the worst hold path is a register's own count loop. The layout is 121.7
+by 121.7 um with the power ring, and holds 168 standard cells (2484 um2, 35%
+of the core) besides fill, of which 22 are registers and 29 are repair
+buffers.
 
 ## 5. Sizing
 
@@ -563,7 +586,9 @@ the transistors' (-64.9 dBc at 50 mV, `thd` bench at tt) and the THD record
 bounds the cells' own compression only.
 
 The calibration record runs the SAR with the half cell off during its
-trials and on at done, as sar_cal does. At the corners' own gm/C the
+trials and on at done, as sar_cal does. Each of its trials starts with CA
+and CB settled on their taps, as sar_cal's first trial does after the
+settle clocks. At the corners' own gm/C the
 replica and comparator modules set codes 14, 25 and 5, the codes of the
 `whole` bench, and the calibrated cutoff stays within 2.4% of 500 kHz from
 0.75 to 1.40 times the typical gm/C at tt. At slow the code reaches 31 at
