@@ -878,7 +878,7 @@ second reset starts in the same way, because pd holds both on the idle
 divider in reset, as at power-up. After the repair the ``cal_offset`` bench
 lands on code 15 and the first trial at tt decides with 4.76 mV at code 16.
 ``ca_first_start_mv`` reads -0.04, +0.15 and +0.77 mV at tt, slow and fast,
-and -0.77 to +0.56 mV at the twelve supply and temperature ends (``signoff
+and -0.77 to +0.77 mV at the twelve supply and temperature ends (``signoff
 sim signoff/namur_lowpass.toml whole --corner C``). What is left is the
 taps' own move with the trial's code, since the cell's current during rst
 shifts r_lo and r_mid alike. At fast, where the first trial runs code 16

@@ -96,13 +96,14 @@ code 12 where 14 lies nearest), mean 2.30%, five samples on the nearest
 code, 18 one below it and seven two below, none above. noise and thd run at
 the code whose AC cutoff lies nearest 500 kHz.
 
-On a fresh clone with an empty HOME and the machine's /usr/bin/python3
-(3.13.5) first on the PATH, `.ci/run` took 1379 s of wall time and 140.5
-minutes of CPU (8297 s user, 134 s system) on 8 cores, against the 30
+On a fresh clone with HOME set to an empty folder and python3 3.11.7 first on
+the PATH, `.ci/run` took 1105 s of wall time (1086 s by its own count) and
+116.1 minutes of CPU (6836 s user, 130 s system) on 8 cores, against the 30
 minutes and 180 CPU minutes that CI aims at. The sign-off of the whole
-circuit took 1130 s of it for its rows, with the model bench, the flow and
-the logic's co-simulation. All four sign-off runs ended in `SIGNOFF PASS`,
-with every row of the specification met on the blocks named above and the
+circuit took 886 s of it for its rows, with the model bench, the flow and
+the logic's co-simulation, and 58 s for its planted faults. All four
+sign-off runs ended in `SIGNOFF PASS`, with every row of the specification
+met on the blocks named above and the
 five planted faults caught. Every figure in the table above comes from that
 run.
 
