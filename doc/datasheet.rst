@@ -106,7 +106,7 @@ Rejection, 1.5 MHz against 50 kHz    20.14    20.24    20.84    dB      extracte
 Output noise, 100 Hz to 1 MHz        81.1     95.8     114.5    uVrms   extracted   G
 THD, 50 mV peak at 50 kHz            -65.0    -64.9    -64.5    dBc     extracted   H
 Supply current, calibration idle     6.75     9.96     15.5     uA      extracted   A
-Supply current during calibration    9.9      12.3     17.9     uA      extracted   A, I
+Supply current during calibration    8.4      11.5     18.0     uA      extracted   I
 Reset release to done                         116.5             us      extracted   A
 Supply ramp start to done                     128.5             us      extracted   A
 Bias start-up to within 2%           12.4     18.7     22.3     us      schematic   J, M
@@ -141,8 +141,9 @@ E    the same run as A, bench ac at the reset code, tt, slow and fast
 F    ``make blocks``, bench biquad, tt, slow and fast
 G    the same run as A, bench noise, tt, slow and fast
 H    the same run as A, bench thd, tt, slow and fast
-I    ``make datasheet``, from the table of the whole bench, mean supply current
-     from the reset's release to done
+I    calibration_current of doc/datasheet.py on the whole bench's tables of
+     run A at tt, slow and fast, mean supply current from the reset's
+     release to done
 J    ``signoff sim signoff/namur_lowpass.toml startup --corner CORNER``, tt,
      slow and fast
 K    ``signoff sim signoff/namur_lowpass.toml bias_loop --corner CORNER``, tt,
