@@ -95,6 +95,7 @@ Parameter                            Min      Typ      Max      Unit    Source  
 Cutoff after calibration             487.1    496.5    497.2    kHz     extracted   A
 Cutoff error after calibration                0.70     2.59     %       extracted   A
 Cutoff error, 30 mismatch samples             2.05     3.66     %       extracted   B
+Cutoff error, 30 calibrated samples           2.30     4.61     %       extracted   N
 Cutoff error, gm/C 0.75 to 1.4 x tt                    2.39     %       model       L
 Cutoff error, code frozen at 27 C             1.04     3.26     %       extracted   D
 Calibrated code                      5        14       26               extracted   A
@@ -114,7 +115,9 @@ Bias loop phase margin               62.7     73.2     84.5     deg     schemati
 ===================================  =======  =======  =======  ======  ==========  ====
 
 Typical values are at tt, 1.2 V, 27 C. The mismatch figures are the mean and
-the worst of 30 fixed-seed samples at tt. The THD and noise rows are taken
+the worst of 30 fixed-seed samples at tt. Run B models each sample's error
+from short benches and assumes that the search ends on the code the replica
+asks for; run N calibrates each sample on transistors. The THD and noise rows are taken
 at the code whose AC cutoff lies nearest 500 kHz, which is the calibrated
 code at tt and fast and one code above it at slow. Noise is the .noise
 analysis of the filter with the calibration idle, since ngspice has no
@@ -152,6 +155,9 @@ L    ``make model-calibration``, tt, the SAR on the model's replica and
      comparator with every capacitance scaled, doc/records
 M    ``signoff sim benches/crossings.toml BENCH --corner CORNER``, benches
      startup and bias_loop (``--schematic``) at the six crossings
+N    ``make mismatch-whole``, bench whole on the 30 samples at tt, each with its
+     own calibration transient and the AC cutoff at its landed code
+     (doc/records/whole_mismatch_tt.txt)
 ===  ===========================================================================
 
 5. Calibration sequence
