@@ -87,7 +87,10 @@ The following table gives each figure over the corners, and over the supply
 and temperature points and crossings where the run covers them. The source
 column says whether the figure comes from the schematic, from the extracted
 blocks (the drawn biquad and comparator from their extractions, with the
-replica, the bias and the follower as schematics) or from the model. The runs are listed in section 4.1.
+replica, the bias and the follower as schematics) or from the model. With
+the replica's extraction the calibration misses the cutoff row at fast
+(4.106%, code 4 where code 5 lies nearest 500 kHz). The runs are listed in
+section 4.1.
 
 ===================================  =======  =======  =======  ======  ==========  ====
 Parameter                            Min      Typ      Max      Unit    Source      Run
@@ -171,7 +174,7 @@ decide the code from the most significant bit down, one trial of 17 clock
 periods for each bit. The register holds its result, done is asserted, pd
 powers down the replica, the comparator and the divider, and the clock is
 gated off. The half-unit current cell is off during the trials and on
-afterwards, which rounds the truncated search result to the nearest code.
+afterwards, which adds half a unit to the truncated search result.
 
 The slots of one trial are given below, in clock periods.
 

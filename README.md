@@ -51,8 +51,8 @@ fc_cal_range gives the worst of its four points (-40 and 105 C at 1.08 and
 
 | row | limit | tt | slow | fast | status, run |
 |---|---|---|---|---|---|
-| fc_cal, cutoff after calibration (% from 500 kHz) | at most 4 | 0.70 | 1.73 | 0.76 | met, core and comparator extracted, `whole` |
-| fc_cal_stretch | at most 2 | 0.70 | 1.73 | 0.76 | met, core and comparator extracted, `whole` |
+| fc_cal, cutoff after calibration (% from 500 kHz) | at most 4 | 0.70 | 1.73 | 0.76 | met with the replica's schematic; missed at fast with the drawn replica (4.106%); core and comparator extracted, `whole` |
+| fc_cal_stretch | at most 2 | 0.70 | 1.73 | 0.76 | not met: up to 2.59% at the supply and temperature ends (fc_cal_range); core and comparator extracted, `whole` |
 | fc_cal_range (worst of four points, %) | at most 4 | 2.39 | 2.50 | 2.59 | met, core and comparator extracted, `whole` |
 | fc_mismatch (% worst of 30 samples) | at most 6 | 3.66 | | | met, core and comparator extracted, `mismatch` at tt (gm1 in the extracted core against the replica's schematic cell) |
 | fc_frozen, 27 C code over -40 to 105 C (%) | at most 8 | 1.04 | 3.26 | 1.79 | met, core and comparator extracted, `frozen` |
@@ -102,9 +102,10 @@ the PATH, `.ci/run` took 1105 s of wall time (1086 s by its own count) and
 minutes and 180 CPU minutes that CI aims at. The sign-off of the whole
 circuit took 886 s of it for its rows, with the model bench, the flow and
 the logic's co-simulation, and 58 s for its planted faults. All four
-sign-off runs ended in `SIGNOFF PASS`, with every row of the specification
-met on the blocks named above and the
-five planted faults caught. Every figure in the table above comes from that
+sign-off runs ended in `SIGNOFF PASS`, with every binding row of the
+specification met on the blocks named above and the five planted faults
+caught; the stretch row gates nothing and is not met at the supply and
+temperature ends. Every figure in the table above comes from that
 run.
 
 Rows marked pending are listed in signoff/pending with their reasons, and CI
@@ -198,10 +199,10 @@ margin but judge no row, run outside CI (`make blocks`, section 1.2).
 The project's own open items in signoff/pending (the replica's tracking and
 offset case, and the saturation margins of the diodes and of the tail at
 one crossing) judge no row of the specification, and each has three
-recorded attempts. whole_on_drawn_replica lists the whole circuit on the
-replica's extraction as not built, with the figures of its one run, and
-the bias, the follower and the fourth-order version stand there as not
-built. Other targets are listed below.
+recorded attempts. whole_on_drawn_replica lists the whole circuit's miss
+of fc_cal at fast with the replica's extraction, with the figures of its
+runs, and the bias, the follower and the fourth-order version stand there
+as not built. Other targets are listed below.
 
 | target | does |
 |---|---|
