@@ -68,24 +68,31 @@ def _is_number(text):
 # ----------------------------------------------------------------------------
 # Time domain
 # ----------------------------------------------------------------------------
-def crossing_time(time, value, level, edge="rise", after=0.0):
-    """First time after `after` at which value crosses level on the given edge."""
+def _crossing_times(time, value, level, edge, after):
+    """Every time after `after` at which value crosses level on the given
+    edge, interpolated between samples, in time order."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if edge not in ("rise", "fall"):
         raise MeasureError(f"unknown edge {edge!r}")
 
     above = value > level
-    for index in range(1, len(time)):
-        if time[index] <= after:
-            continue
-        rising = above[index] and not above[index - 1]
-        falling = above[index - 1] and not above[index]
-        if (edge == "rise" and rising) or (edge == "fall" and falling):
-            span = value[index] - value[index - 1]
-            share = (level - value[index - 1]) / span
-            return time[index - 1] + share * (time[index] - time[index - 1])
-    raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
+    if edge == "rise":
+        crossed = above[1:] & ~above[:-1]
+    else:
+        crossed = above[:-1] & ~above[1:]
+    index = np.nonzero(crossed)[0] + 1
+    index = index[time[index] > after]
+    share = (level - value[index - 1]) / (value[index] - value[index - 1])
+    return time[index - 1] + share * (time[index] - time[index - 1])
+
+
+def crossing_time(time, value, level, edge="rise", after=0.0):
+    """First time after `after` at which value crosses level on the given edge."""
+    moments = _crossing_times(time, value, level, edge, after)
+    if not len(moments):
+        raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
+    return float(moments[0])
 
 
 def values_at_crossings(time, value, control, level, edge="rise", after=0.0):
@@ -96,24 +103,10 @@ def values_at_crossings(time, value, control, level, edge="rise", after=0.0):
     control = np.asarray(control, dtype=float)
     if not len(time) == len(value) == len(control):
         raise MeasureError("time, value and control differ in length")
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"unknown edge {edge!r}")
-
-    above = control > level
-    if edge == "rise":
-        crossed = above[1:] & ~above[:-1]
-    else:
-        crossed = above[:-1] & ~above[1:]
-    samples = []
-    for index in np.nonzero(crossed)[0] + 1:
-        if time[index] <= after:
-            continue
-        share = (level - control[index - 1]) / (control[index] - control[index - 1])
-        moment = time[index - 1] + share * (time[index] - time[index - 1])
-        samples.append(float(np.interp(moment, time, value)))
-    if not samples:
+    moments = _crossing_times(time, control, level, edge, after)
+    if not len(moments):
         raise MeasureError(f"no {edge} through {level:g} after {after:g} s")
-    return samples
+    return [float(sample) for sample in np.interp(moments, time, value)]
 
 
 def mean_value(time, value, start, stop):
