@@ -866,17 +866,21 @@ below 16, and the later trials then cleared every lower bit.
 trial's rst slot ends less where the last trial's ends. Before the repair it
 read -2.39 mV at tt, -10.11 mV at slow and +0.14 mV at fast, each at the
 corner's own supply and temperature (``signoff sim
-signoff/namur_lowpass.toml whole --corner C --at temp=T --at vdd=V``), and
-the first trial at tt decided with ca - cb of 2.81 mV at code 16, where the
-settled trials give about 4.8 mV. The ``cal_offset`` bench shifts the
-comparator's CA input by -3.6 mV, so that the replica flips half-way between
-codes 15 and 16 at tt. It landed on code 16 before the repair.
+signoff/namur_lowpass.toml whole --corner C --at temp=T --at vdd=V``). The
+``cal_offset`` bench shifts the comparator's CA input by -3.6 mV, so that
+the replica flips half-way between codes 15 and 16 at tt. Before the repair
+it landed on code 16: its first trial decided with ca - cb of 2.81 mV at
+code 16 (``signoff sim signoff/namur_lowpass.toml cal_offset --corner tt``,
+CA less CB where the strobe rises), where a settled trial gives about
+4.8 mV.
 
 sar_cal now asserts ph_rst through the settle clocks as well, once rst_n is
 high, so CA and CB sit on their taps through the 32 settle clocks. A
 second reset starts in the same way, because pd holds both on the idle
 divider in reset, as at power-up. After the repair the ``cal_offset`` bench
-lands on code 15 and the first trial at tt decides with 4.76 mV at code 16.
+lands on code 15, its first trial deciding with 4.76 mV at code 16 and its
+last with 2.26 mV at code 15 (the fresh-clone CI run's cal_offset deck at
+tt, run again by ngspice with CB and the strobe also written out).
 ``ca_first_start_mv`` reads -0.04, +0.15 and +0.77 mV at tt, slow and fast,
 and -0.77 to +0.77 mV at the twelve supply and temperature ends (``signoff
 sim signoff/namur_lowpass.toml whole --corner C``). What is left is the
